@@ -1,0 +1,90 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := mixer lo_buffer ota tia_network bias
+HOME_XSCHEM := $(HOME)/.xschem
+
+.PHONY: all cells setup test slice clean
+
+all: cells
+
+# packages that the build and the measurements use; the EDA tools and the kit come with the machine
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch >/dev/null
+	python3 -m pip install -q --disable-pip-version-check numpy pytest
+	@for tool in ngspice xschem iverilog vvp yosys signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
+
+# main job: the slice at the typical corner, printing its figures
+slice: all
+	signoff sim signoff/bosun_notch.toml slice --corner typical
+
+# measurement tests, then every configuration whole
+test: all
+	python3 -m pytest -q tests
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+cells: $(CELLS:%=build/xschem/%.spice)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME_XSCHEM)
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+# sequencer
+SEQUENCER_RTL := rtl/sequencer.sv
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.PHONY: sequencer sequencer-bench sequencer-cosim sequencer-gates
+
+all: sequencer
+
+sequencer: sequencer-cosim sequencer-gates
+
+build/sequencer/sequencer_tb.vvp: $(SEQUENCER_RTL) tb/sequencer_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s sequencer_tb -o $@ $^
+
+# make fails only when the bench never printed its figure
+sequencer-bench: build/sequencer/sequencer_tb.vvp
+	vvp -n $< | tee build/sequencer/sequencer_tb.log
+	@grep -q '^sequencer\.failures = [0-9][0-9]*$$' build/sequencer/sequencer_tb.log || \
+	  { echo "sequencer bench printed no failure count"; exit 1; }
+
+build/sequencer/sequencer_cosim.vvp: $(SEQUENCER_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s sequencer_cosim -o $@ $<
+
+sequencer-cosim: build/sequencer/sequencer_cosim.vvp
+
+# blackbox stubs with the ports in the order of the kit's subcircuits, supplies left out
+build/sequencer/kit_cells.v: $(STDCELL_SPICE)
+	@mkdir -p $(@D)
+	awk 'tolower($$1) == ".subckt" && $$2 ~ /^sg13g2_/ { \
+	  ports = ""; \
+	  for (i = 3; i <= NF; i++) if ($$i != "VDD" && $$i != "VSS") ports = ports (ports == "" ? "" : ", ") $$i; \
+	  if (ports != "") printf "module %s (%s);\n  inout %s;\nendmodule\n", $$2, ports, ports }' $< > $@
+
+build/sequencer/sequencer_gates.spice: $(SEQUENCER_RTL) synth/sequencer.tcl synth/sequencer_gates.sv \
+  build/sequencer/kit_cells.v
+	yosys -q -l build/sequencer/synth.log -c synth/sequencer.tcl
+	sed -E 's/^(X[^ ]*( [^ ]+)*) (sg13g2_[A-Za-z0-9_]+)$$/\1 vddd vss \3/' \
+	  build/sequencer/sequencer_gates.raw.spice > $@.tmp
+	awk 'NR == FNR { if (tolower($$1) == ".subckt") ports[$$2] = NF - 2; next } \
+	  /^X/ { if (!($$NF in ports) || ports[$$NF] != NF - 2) { print "wrong node count on " $$1 " " $$NF; bad = 1 } } \
+	  END { exit bad }' $(STDCELL_SPICE) $@.tmp
+	grep -q '^\.SUBCKT sequencer_gates pd clk ota_en bias_en ota_on hold ready vddd vss$$' $@.tmp
+	mv $@.tmp $@
+
+sequencer-gates: build/sequencer/sequencer_gates.spice

@@ -1,0 +1,233 @@
+"""Figures of the slice benches from the waveforms that their decks write.
+
+Run after a deck, in the project root, with SIGNOFF_DIR naming the run folder:
+    python3 benches/figures.py notch
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+import tone
+
+SOURCE_OHMS = 50.0
+CLOCK_HZ = 20e6
+OUTPUTS = ["v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)"]
+
+
+def iq_amplitude(columns, frequency, start, stop, others):
+    """Peak amplitude of the I/Q pair at one frequency: the rms of the I and Q differential tones."""
+    time = columns["time"]
+    in_phase = tone.tone(time, columns["v(out_ip)"] - columns["v(out_in)"], frequency, start, stop, others)
+    quadrature = tone.tone(time, columns["v(out_qp)"] - columns["v(out_qn)"], frequency, start, stop, others)
+    return math.sqrt((abs(in_phase) ** 2 + abs(quadrature) ** 2) / 2)
+
+
+def reflection_db(columns, frequency, start, stop, others):
+    """Active S11 of a port from its pin voltage and the current into the pin."""
+    time = columns["time"]
+    voltage = tone.tone(time, columns["v(rf1)"], frequency, start, stop, others)
+    current = tone.tone(time, columns["i(visense1)"], frequency, start, stop, others)
+    if abs(current) == 0:
+        raise tone.MeasurementError("no current into the port")
+    impedance = voltage / current
+    return tone.db20(abs((impedance - SOURCE_OHMS) / (impedance + SOURCE_OHMS))), impedance
+
+
+def require_ready(columns, vddd, start):
+    ready = columns["v(ready)"][columns["time"] >= start]
+    if len(ready) == 0 or ready.min() < vddd / 2:
+        raise tone.MeasurementError("READY is not high over the window")
+
+
+def notch(folder, vddd):
+    """End-fire window, then broadside after element 2 flips to in phase at 2.25 us."""
+    lo_hz, rf_hz, dbm = 500e6, 510e6, -40.0
+    endfire_window, broadside_window = (2.15e-6, 2.25e-6), (2.4e-6, 2.5e-6)
+    others = [lo_hz, CLOCK_HZ]
+    names = ["time", *OUTPUTS, "v(rf1)", "i(visense1)", "v(ready)"]
+    columns = tone.read_wrdata(os.path.join(folder, "notch.txt"), names)
+    require_ready(columns, vddd, endfire_window[0])
+    available = tone.dbm_to_available_peak(dbm, SOURCE_OHMS)
+    baseband_hz = rf_hz - lo_hz
+    endfire_out = iq_amplitude(columns, baseband_hz, *endfire_window, others)
+    broadside_out = iq_amplitude(columns, baseband_hz, *broadside_window, others)
+    s11_db, impedance = reflection_db(columns, rf_hz, *endfire_window, others)
+    print(f"zin_re_ohm = {impedance.real:.3f}")
+    print(f"zin_im_ohm = {impedance.imag:.3f}")
+    return {
+        "notch.gain_db": tone.db20(endfire_out / available),
+        "notch.s11_db": s11_db,
+        "notch.depth_db": tone.db20(endfire_out / broadside_out),
+    }
+
+
+def slice_function(folder, vddd):
+    lo_hz, tone_hz, blocker_hz = 500e6, 510e6, 505e6
+    tone_dbm, blocker_dbm = -50.0, -30.0
+    start, stop = 2.15e-6, 2.35e-6
+    others = [lo_hz, CLOCK_HZ, tone_hz - lo_hz, blocker_hz - lo_hz]
+    columns = tone.read_wrdata(os.path.join(folder, "function.txt"), ["time", *OUTPUTS, "v(ready)"])
+    require_ready(columns, vddd, start)
+    tone_gain = iq_amplitude(columns, tone_hz - lo_hz, start, stop, others) / tone.dbm_to_available_peak(tone_dbm)
+    blocker_gain = iq_amplitude(columns, blocker_hz - lo_hz, start, stop, others) / tone.dbm_to_available_peak(blocker_dbm)
+    gain_db = tone.db20(tone_gain)
+    rejection_db = tone.db20(tone_gain / blocker_gain)
+    print(f"gain_db = {gain_db:.3f}")
+    print(f"rejection_db = {rejection_db:.3f}")
+    return {"slice.function_db": min(gain_db, rejection_db)}
+
+
+def ripple(folder, vddd):
+    lo_hz, ripple_hz = 500e6, 1e6
+    start, stop = 2.15e-6, 3.15e-6
+    others = [lo_hz, CLOCK_HZ]
+    columns = tone.read_wrdata(os.path.join(folder, "ripple.txt"), ["time", *OUTPUTS, "v(ready)"])
+    require_ready(columns, vddd, start)
+    time = columns["time"]
+    in_phase = tone.tone(time, columns["v(out_ip)"] - columns["v(out_in)"], ripple_hz, start, stop, others)
+    quadrature = tone.tone(time, columns["v(out_qp)"] - columns["v(out_qn)"], ripple_hz, start, stop, others)
+    return {"ripple.output_uv": 1e6 * max(abs(in_phase), abs(quadrature))}
+
+
+def power(folder, vddd):
+    lo_hz = 1e9
+    start, stop = 2.15e-6, 2.25e-6
+    columns = tone.read_wrdata(os.path.join(folder, "power.txt"),
+                               ["time", "i(vsupply_a)", "i(vsupply_d)", "v(vdda)", "v(vddd)"])
+    time = columns["time"]
+    total = -(columns["i(vsupply_a)"] * columns["v(vdda)"] + columns["i(vsupply_d)"] * columns["v(vddd)"])
+    return {"power.total_mw": 1e3 * tone.mean(time, total, start, stop, [lo_hz, CLOCK_HZ])}
+
+
+def rising_edge(time, values, level, after=0.0):
+    above = (values >= level) & (time >= after)
+    below = (values < level) & (time >= after)
+    if not below.any():
+        raise tone.MeasurementError("signal is high from the start")
+    first_low = np.argmax(below)
+    rising = np.nonzero(above[first_low:])[0]
+    if len(rising) == 0:
+        raise tone.MeasurementError("signal never rises")
+    return float(time[first_low + rising[0]])
+
+
+def settled_after(time, traces, start, reference_time, tolerance, period, step):
+    """First time from start on after which every period average of every trace stays within
+    tolerance of its own average at reference_time."""
+    if reference_time + period > time[-1]:
+        raise tone.MeasurementError("the run ends before the reference window")
+    settle = start
+    for trace in traces:
+        final = tone.mean(time, trace, reference_time, reference_time + period)
+        points, means = tone.running_mean(time, trace, period, step, start, reference_time)
+        outside = np.abs(means - final) > tolerance * abs(final)
+        if outside.any():
+            settle = max(settle, float(points[np.nonzero(outside)[0][-1]]) + step)
+    return settle
+
+
+def wakeup(folder, vddd):
+    release = 50e-9
+    columns = tone.read_wrdata(os.path.join(folder, "wakeup.txt"),
+                               ["time", *OUTPUTS, "v(ready)", "bias_i"])
+    time = columns["time"]
+    ready = rising_edge(time, columns["v(ready)"], vddd / 2, after=release)
+    common_i = (columns["v(out_ip)"] + columns["v(out_in)"]) / 2
+    common_q = (columns["v(out_qp)"] + columns["v(out_qn)"]) / 2
+    traces = [columns["bias_i"], common_i, common_q]
+    settle = settled_after(time, traces, ready, ready + 4e-6, 0.01, 1 / CLOCK_HZ, 10e-9)
+    return {"wakeup.time_us": 1e6 * (settle - release)}
+
+
+TIASTART_RUNS = [f"{rail}_{lo}" for rail in ("high", "low") for lo in ("static", "running")]
+TIASTART_GROUPS = {"single": "s", "joined": "a"}
+TIASTART_WINDOW = 20e-9
+TIASTART_STEP = 2e-9
+
+
+def tiastart(folder, vddd):
+    """Hold released at time zero with outputs and BF at a rail. The output common mode of each
+    TIA and its slice's vcm are averaged over 20 ns, eight LO periods, which takes out the LO's
+    kicks; the figure is the end of the last window outside 1% of vcm, worst over the cases."""
+    worst = 0.0
+    for run in TIASTART_RUNS:
+        names = ["time"]
+        for prefix in TIASTART_GROUPS.values():
+            names += [f"v({prefix}_out_{pin})" for pin in ("ip", "in", "qp", "qn")] + [f"{prefix}_vcm"]
+        columns = tone.read_wrdata(os.path.join(folder, f"tiastart_{run}.txt"), names)
+        time = columns["time"]
+        for group, prefix in TIASTART_GROUPS.items():
+            _, vcm = tone.running_mean(time, columns[f"{prefix}_vcm"], TIASTART_WINDOW, TIASTART_STEP)
+            last_end = 0.0
+            for side in ("i", "q"):
+                common = (columns[f"v({prefix}_out_{side}p)"] + columns[f"v({prefix}_out_{side}n)"]) / 2
+                points, means = tone.running_mean(time, common, TIASTART_WINDOW, TIASTART_STEP)
+                outside = np.abs(means - vcm) > 0.01 * vcm
+                if outside[-1]:
+                    raise tone.MeasurementError(f"{group} {run}: output common mode has not settled by the end of the run")
+                if outside.any():
+                    last_end = max(last_end, float(points[np.nonzero(outside)[0][-1]]) + TIASTART_WINDOW)
+            print(f"{group}_{run}_us = {1e6 * last_end:.4f}")
+            worst = max(worst, last_end)
+    return {"tiastart.settle_us": 1e6 * worst}
+
+
+def handoff(folder, vddd):
+    """Two joined slices with a 10 MHz test current into the I pair of their BF nodes. Slice a
+    serves them while slice b wakes with OTA_EN low, then hands them to b."""
+    test_hz = 10e6
+    others = [CLOCK_HZ]
+    asleep, waking, after = (2.0e-6, 2.5e-6), (2.5e-6, 4.5e-6), (6.4e-6, 6.9e-6)
+    columns = tone.read_wrdata(os.path.join(folder, "handoff.txt"),
+                               ["time", "v(a_out_ip)", "v(a_out_in)", "v(b_out_ip)", "v(b_out_in)",
+                                "v(a_ready)", "v(b_ready)"])
+    time = columns["time"]
+    a_ready = columns["v(a_ready)"][(time >= asleep[0]) & (time <= waking[1])]
+    if a_ready.min() < vddd / 2:
+        raise tone.MeasurementError("slice a is not ready while it serves")
+    b_ready = rising_edge(time, columns["v(b_ready)"], vddd / 2, after=4.7e-6)
+    if b_ready + 1 / CLOCK_HZ > after[0]:
+        raise tone.MeasurementError(f"slice b is ready only at {b_ready:.4g} s")
+    a_out = columns["v(a_out_ip)"] - columns["v(a_out_in)"]
+    b_out = columns["v(b_out_ip)"] - columns["v(b_out_in)"]
+    served = abs(tone.tone(time, a_out, test_hz, *asleep, others))
+    while_waking = abs(tone.tone(time, a_out, test_hz, *waking, others))
+    handed = abs(tone.tone(time, b_out, test_hz, *after, others))
+    common = (columns["v(b_out_ip)"] + columns["v(b_out_in)"]) / 2
+    at_ready = tone.mean(time, common, b_ready, b_ready + 1 / CLOCK_HZ)
+    final = tone.mean(time, common, *after, others)
+    return {
+        "handoff.wake_change_db": tone.db20(while_waking / served),
+        "handoff.gain_change_db": tone.db20(handed / served),
+        "handoff.ready_cm_mv": 1e3 * abs(at_ready - final),
+    }
+
+
+BENCHES = {"handoff": handoff, "notch": notch, "slice": slice_function, "ripple": ripple, "power": power,
+           "wakeup": wakeup, "tiastart": tiastart}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: figures.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vddd = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "1.2")))
+    try:
+        figures = BENCHES[argv[1]](folder, vddd)
+    except tone.MeasurementError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name.split('.', 1)[1]} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The slice plan was reviewed before design by reviewers who had no part in it. Each finding
+below names a failing case, its severity, the fix taken into the plan, and the test or run that
+covers it now. Findings R1 to R9 come from the first review and S1 to S4 from a second reading of
+the plan. The results column gives what the named run printed on the schematic; a run that has
+not been made yet is marked so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run, and result
+   * - R1
+     - End-fire S11 at fast_hot. The TIA input impedance at 10 MHz is mostly inductive, and with
+       the four-phase factor 2/pi^2 and the harmonic shunt the port reads about -6.6 dB.
+     - serious
+     - The input impedance is budgeted as a complex number. Its real part comes from the switch,
+       so Rsw is about 30 to 40 ohm (W = 32 um) and the OTA's unity-gain frequency about 300 MHz.
+     - notch bench, figure notch.s11_db at typical, slow_cold and fast_hot; RESULT_R1
+   * - R2
+     - The model's mixer written as 0.90 of the port voltage reads 6 to 9 dB low.
+     - moderate
+     - The mixer is 0.90 of the open-circuit amplitude behind 4(Rs + Rsw).
+     - model row model_gain_error; the model is not built yet and stands in signoff/pending
+   * - R3
+     - Wake-up at slow_cold latches the TIA with outputs and BF at VDDA when the hold opens as
+       the OTA turns on.
+     - serious
+     - The OTAs are on from bias_en with the hold closed, cm_en opens it 12 clocks later, the
+       CMFB sets the output PMOS current and a constant NMOS sink at each output lets it pull
+       the outputs down.
+     - tiastart bench, outputs and BF started at either rail with the hold already open, LO
+       static and running, one slice and two joined; RESULT_R3
+   * - R4
+     - Two joined slices with both OTAs on fight over their offset difference.
+     - moderate
+     - Exactly one OTA_EN is high in a joined group, with a break-before-make hand-off.
+     - sequencer bench (OTA_EN changes in every phase); two-slice case of the tiastart bench
+   * - R5
+     - Wake-up reference taken with the LO running sees common-mode kicks larger than the band.
+     - moderate
+     - The wakeup bench keeps the LO static and averages over a clock period.
+     - wakeup bench; RESULT_R5
+   * - R6
+     - PD clearing the OTA_EN synchroniser makes its first clocks read as a change.
+     - moderate
+     - The OTA_EN synchroniser is not cleared by PD, and a change only extends the wait.
+     - sequencer bench, PD release with OTA_EN high and low; RESULT_R6
+   * - R7
+     - A nominal ripple run reads near zero and proves nothing.
+     - moderate
+     - Ripple is also judged over five fixed-seed mismatch samples.
+     - ripple bench, rows supply_ripple and supply_ripple_mismatch; RESULT_R7
+   * - R8
+     - Power-down at fast_hot with CLK running: the clock path switches and costs 1.2 to 2 uA.
+     - serious
+     - CLK is gated with PD at the pin.
+     - powerdown bench at fast_hot, CLK running, LO low, sequencer as kit-cell transistors;
+       RESULT_R8
+   * - R9
+     - The CI run time was under-counted.
+     - serious
+     - LO static in the wakeup bench, the sequencer as RTL in the slice benches, five mismatch
+       samples, CPU time measured per bench.
+     - CPU time table in the run-time document; RESULT_R9
+   * - S1
+     - A slice that wakes or sleeps ties the shared BF nodes of the slice that serves them to
+       VCM through its hold switches.
+     - serious
+     - The hold closes only while the slice's own OTA is on (bias_en and its accepted OTA_EN)
+       and cm_en is low; in power-down and with OTA_EN low the switches are open.
+     - sequencer bench (hold never high with OTA_EN low or PD high); RESULT_S1
+   * - S2
+     - With outputs and BF at VDDA the input pair is off and a CMFB that only turns the output
+       PMOS off cannot pull the outputs down.
+     - serious
+     - A constant NMOS sink at each OTA output, independent of the first stage; tiastart starts
+       with the hold already released.
+     - tiastart bench; RESULT_S2
+   * - S3
+     - The powerdown bench with the sequencer as RTL misses its leakage and the clock gate.
+     - moderate
+     - The powerdown bench runs the sequencer's synthesised netlist as kit-cell transistors,
+       clock gate included.
+     - powerdown bench; RESULT_S3
+   * - S4
+     - After an OTA_EN change READY can rise with the hold still closed.
+     - moderate
+     - After the last change cm_en stays low for 12 clocks and READY follows 16 clocks after
+       cm_en, as at wake-up.
+     - sequencer bench (OTA_EN changes in every phase); RESULT_S4

@@ -1,0 +1,340 @@
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+  localparam realtime PERIOD = 50.0;
+  localparam int WATCHDOG_CLOCKS = 3000;
+  localparam int PRINTED_FAILURES = 40;
+
+  logic pd;
+  logic clk = 1'b0;
+  logic ota_en;
+  wire  bias_en, ota_on, hold, ready;
+
+  int      failures = 0;
+  int      clocks = 0;
+  int      gated_moves = 0;
+  string   scenario = "reset";
+  string   bias_log, ota_log, hold_log, cm_log, ready_log;
+  realtime released_at, ready_at;
+
+  sequencer dut (
+      .pd,
+      .clk,
+      .ota_en,
+      .bias_en,
+      .ota_on,
+      .hold,
+      .ready
+  );
+
+  // clock and edge count
+  // clocks counts the rising edges seen with pd low. It is updated before
+  // anything that waits on the edge runs, so tasks and monitors read the new count.
+  always begin
+    #(PERIOD / 2) clk = 1'b1;
+    if (pd === 1'b0) clocks++;
+    #(PERIOD / 2) clk = 1'b0;
+  end
+
+  function automatic void fail(string what);
+    failures++;
+    if (failures <= PRINTED_FAILURES) $display("FAIL at %0.3f ns in %s: %s", $realtime, scenario, what);
+  endfunction
+
+  // sign-off reads the bare name, people and tests the qualified one
+  task automatic report();
+    $display("failures = %0d", failures);
+    $display("sequencer.failures = %0d", failures);
+    $finish;
+  endtask
+
+  function automatic string mark(logic level);
+    return $sformatf(" %s%0d", level === 1'b1 ? "+" : level === 1'b0 ? "-" : "x", clocks);
+  endfunction
+
+  // output history in clock numbers
+  always @(bias_en) bias_log = {bias_log, mark(bias_en)};
+  always @(ota_on) ota_log = {ota_log, mark(ota_on)};
+  always @(hold) hold_log = {hold_log, mark(hold)};
+  always @(dut.cm_en) cm_log = {cm_log, mark(dut.cm_en)};
+  always @(ready) ready_log = {ready_log, mark(ready)};
+  always @(posedge ready) ready_at = $realtime;
+
+  // unknown outputs
+  // Icarus 13 takes $isunknown of a concatenation as true even when every bit is
+  // known, so the xor reduction stands in for it.
+  always @(clk or pd) begin
+    #1ps;
+    if ((^{bias_en, ota_on, hold, ready}) === 1'bx)
+      fail($sformatf("unknown output (bias_en ota_on hold ready) %b %b %b %b", bias_en, ota_on,
+                     hold, ready));
+  end
+
+  // gated clock in power-down
+  always @(dut.clk_gated) if (pd === 1'b1) gated_moves++;
+
+  always @(posedge dut.clk_gated) if (pd !== 1'b0) fail("gated clock rose with pd high");
+
+  // an OTA is never on without its hold
+  always @(posedge ota_on) begin
+    #1ps;
+    if (hold !== 1'b1) fail("ota_on rose without hold");
+  end
+
+  always @(negedge clk)
+    if (pd === 1'b0 && hold !== (ota_on & ~dut.cm_en))
+      fail($sformatf("hold %b with ota_on %b and cm_en %b", hold, ota_on, dut.cm_en));
+
+  task automatic expect_log(string name, string got, string want);
+    if (got != want) fail($sformatf("%s changed at clocks [%s], expected [%s]", name, got, want));
+  endtask
+
+  task automatic expect_all(string bias, string ota, string hold_want, string cm, string ready_want);
+    expect_log("bias_en", bias_log, bias);
+    expect_log("ota_on", ota_log, ota);
+    expect_log("hold", hold_log, hold_want);
+    expect_log("cm_en", cm_log, cm);
+    expect_log("ready", ready_log, ready_want);
+  endtask
+
+  task automatic clear_logs();
+    bias_log = "";
+    ota_log = "";
+    hold_log = "";
+    cm_log = "";
+    ready_log = "";
+  endtask
+
+  task automatic wait_clock(int number);
+    repeat (WATCHDOG_CLOCKS) begin
+      if (clocks >= number) break;
+      @(posedge clk);
+    end
+  endtask
+
+  task automatic release_pd();
+    clear_logs();
+    clocks = 0;
+    released_at = $realtime;
+    ready_at = 0;
+    pd = 1'b0;
+  endtask
+
+  // pd release a quarter period ahead of a rising edge
+  task automatic wake(logic level);
+    @(negedge clk);
+    ota_en = level;
+    #(PERIOD / 4) release_pd();
+  endtask
+
+  // ota_en change a quarter period ahead of rising edge number 'sampled'
+  task automatic set_ota_en(logic level, int sampled);
+    wait_clock(sampled - 1);
+    @(negedge clk);
+    #(PERIOD / 4);
+    ota_en = level;
+  endtask
+
+  // wake-up time in clock periods
+  task automatic expect_wakeup(real least, real most);
+    real periods;
+    periods = (ready_at - released_at) / PERIOD;
+    if (ready_at == 0 || periods < least || periods > most)
+      fail($sformatf("pd release to ready took %0.3f clocks, expected %0.2f to %0.2f", periods,
+                     least, most));
+  endtask
+
+  // pd asserted in the high half, away from any edge
+  task automatic power_down();
+    int moves;
+    @(posedge clk);
+    #(PERIOD / 8);
+    pd = 1'b1;
+    #1ps;
+    if ({bias_en, ota_on, hold, ready, dut.cm_en} !== 5'b0)
+      fail($sformatf("pd left (bias_en ota_on hold ready cm_en) at %b %b %b %b %b", bias_en, ota_on,
+                     hold, ready, dut.cm_en));
+    moves = gated_moves;
+    repeat (4) @(posedge clk);
+    if (gated_moves != moves) fail("gated clock moved in power-down");
+    if ({bias_en, ota_on, hold, ready} !== 4'b0) fail("an output rose in power-down");
+  endtask
+
+  // the sequence from a start with ota_en high
+  task automatic expect_plain_high();
+    expect_all(" +2", " +3", " +3 -16", " +16", " +32");
+  endtask
+
+  initial begin
+    int moves;
+    pd = 1'b1;
+    ota_en = 1'bx;
+
+    // reset test, synchroniser never clocked
+    #1ps;
+    if ({bias_en, ota_on, hold, ready} !== 4'b0)
+      fail($sformatf("outputs %b %b %b %b at time zero", bias_en, ota_on, hold, ready));
+    @(posedge clk);
+    moves = gated_moves;
+    repeat (10) @(posedge clk);
+    ota_en = 1'b0;
+    repeat (6) @(negedge clk) ota_en = ~ota_en;
+    repeat (2) @(posedge clk);
+    if (gated_moves != moves) fail("gated clock moved in power-down");
+    if ({bias_en, ota_on, hold, ready} !== 4'b0) fail("an output rose in power-down");
+
+    scenario = "release with ota_en low";
+    wake(1'b0);
+    wait_clock(40);
+    expect_all(" +2", "", "", " +16", " +32");
+    expect_wakeup(31.0, 32.0);
+    power_down();
+
+    scenario = "release with ota_en high";
+    wake(1'b1);
+    wait_clock(40);
+    expect_plain_high();
+    expect_wakeup(31.0, 32.0);
+    power_down();
+
+    // a change sampled on edge n is taken on edge n + 2, cm_en follows 13 edges
+    // and ready 29 edges after the last one taken
+    scenario = "ota_en rise before the first edge";
+    wake(1'b0);
+    #(PERIOD / 8) ota_en = 1'b1;
+    wait_clock(40);
+    expect_plain_high();
+    power_down();
+
+    scenario = "ota_en rise in the synchroniser";
+    wake(1'b0);
+    set_ota_en(1'b1, 2);
+    wait_clock(40);
+    expect_all(" +2", " +4", " +4 -17", " +17", " +33");
+    power_down();
+
+    scenario = "ota_en fall in the synchroniser";
+    wake(1'b1);
+    set_ota_en(1'b0, 2);
+    wait_clock(40);
+    expect_all(" +2", " +3 -4", " +3 -4", " +17", " +33");
+    power_down();
+
+    scenario = "ota_en changes in the bias window";
+    wake(1'b1);
+    set_ota_en(1'b0, 8);
+    set_ota_en(1'b1, 12);
+    wait_clock(50);
+    expect_all(" +2", " +3 -10 +14", " +3 -10 +14 -27", " +27", " +43");
+    power_down();
+
+    scenario = "ota_en changes in the ready wait";
+    wake(1'b1);
+    set_ota_en(1'b0, 20);
+    set_ota_en(1'b1, 30);
+    wait_clock(70);
+    expect_all(" +2", " +3 -22 +32", " +3 -16 +32 -45", " +16 -22 +45", " +61");
+    power_down();
+
+    scenario = "ota_en rise after ready";
+    wake(1'b0);
+    set_ota_en(1'b1, 40);
+    wait_clock(80);
+    expect_all(" +2", " +42", " +42 -55", " +16 -42 +55", " +32 -42 +71");
+    power_down();
+
+    scenario = "ota_en fall after ready";
+    wake(1'b1);
+    set_ota_en(1'b0, 40);
+    wait_clock(80);
+    expect_all(" +2", " +3 -42", " +3 -16", " +16 -42 +55", " +32 -42 +71");
+    power_down();
+
+    scenario = "ota_en high for one edge after ready";
+    wake(1'b0);
+    set_ota_en(1'b1, 40);
+    set_ota_en(1'b0, 41);
+    wait_clock(80);
+    expect_all(" +2", " +42 -43", " +42 -43", " +16 -42 +56", " +32 -42 +72");
+    power_down();
+
+    scenario = "ota_en pulse between edges after ready";
+    wake(1'b1);
+    wait_clock(40);
+    @(negedge clk);
+    #(PERIOD / 8) ota_en = 1'b0;
+    #(PERIOD / 8) ota_en = 1'b1;
+    wait_clock(60);
+    expect_plain_high();
+    power_down();
+
+    scenario = "pd in the bias window";
+    wake(1'b1);
+    wait_clock(9);
+    power_down();
+    expect_all(" +2 -10", " +3 -10", " +3 -10", "", "");
+    scenario = "restart after pd in the bias window";
+    wake(1'b1);
+    wait_clock(40);
+    expect_plain_high();
+    expect_wakeup(31.0, 32.0);
+
+    scenario = "pd in the ready wait";
+    power_down();
+    wake(1'b1);
+    wait_clock(24);
+    power_down();
+    expect_all(" +2 -25", " +3 -25", " +3 -16", " +16 -25", "");
+    scenario = "restart after pd in the ready wait";
+    wake(1'b1);
+    wait_clock(40);
+    expect_plain_high();
+
+    scenario = "pd after ready";
+    power_down();
+    wake(1'b1);
+    wait_clock(40);
+    power_down();
+    expect_all(" +2 -41", " +3 -41", " +3 -16", " +16 -41", " +32 -41");
+
+    scenario = "short pd pulse after ready";
+    wake(1'b1);
+    wait_clock(40);
+    @(negedge clk);
+    #(PERIOD / 8) pd = 1'b1;
+    #1ps;
+    if ({bias_en, ota_on, hold, ready} !== 4'b0) fail("short pd left an output high");
+    #(PERIOD / 8) release_pd();
+    wait_clock(40);
+    expect_plain_high();
+    expect_wakeup(31.0, 32.0);
+    power_down();
+
+    // a release in the high half clocks the synchroniser at once
+    scenario = "release in the high half of the clock";
+    @(posedge clk);
+    #(PERIOD / 8) release_pd();
+    wait_clock(40);
+    expect_all(" +1", " +2", " +2 -15", " +15", " +31");
+    expect_wakeup(30.5, 31.0);
+    power_down();
+
+    scenario = "release on a rising edge";
+    @(posedge clk);
+    #0 release_pd();
+    wait_clock(40);
+    expect_all(" +1", " +2", " +2 -15", " +15", " +31");
+    expect_wakeup(30.99, 31.01);
+    power_down();
+
+    report();
+  end
+
+  initial begin
+    #(PERIOD * WATCHDOG_CLOCKS * 2);
+    fail("bench did not finish");
+    report();
+  end
+
+endmodule

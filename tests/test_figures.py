@@ -1,0 +1,225 @@
+import math
+
+import numpy as np
+import pytest
+
+import figures
+import tone
+
+VDDD = 1.2
+
+
+def write(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def outputs(time, amplitude_i, amplitude_q, frequency, common=0.3):
+    phase = 2 * math.pi * frequency * time
+    return {
+        "v(out_ip)": common + amplitude_i / 2 * np.cos(phase),
+        "v(out_in)": common - amplitude_i / 2 * np.cos(phase),
+        "v(out_qp)": common + amplitude_q / 2 * np.sin(phase),
+        "v(out_qn)": common - amplitude_q / 2 * np.sin(phase),
+    }
+
+
+def notch_file(path, endfire, broadside, impedance, ready=VDDD):
+    time = np.linspace(2.14e-6, 2.5e-6, 72001)
+    amplitude = np.where(time < 2.25e-6, endfire, broadside)
+    current = 1e-4 * np.cos(2 * math.pi * 510e6 * time + 0.3)
+    voltage = np.real(impedance * 1e-4 * np.exp(1j * (2 * math.pi * 510e6 * time + 0.3)))
+    phase = 2 * math.pi * 10e6 * time
+    columns = {"time": time,
+               "v(out_ip)": 0.3 + amplitude / 2 * np.cos(phase), "v(out_in)": 0.3 - amplitude / 2 * np.cos(phase),
+               "v(out_qp)": 0.3 + amplitude / 2 * np.sin(phase), "v(out_qn)": 0.3 - amplitude / 2 * np.sin(phase),
+               "v(rf1)": voltage, "i(visense1)": current, "v(ready)": np.full_like(time, ready)}
+    write(path, columns)
+
+
+def test_notch_figures(tmp_path):
+    available = tone.dbm_to_available_peak(-40)
+    notch_file(tmp_path / "notch.txt", 20 * available, 0.5 * available, 40 + 10j)
+    result = figures.notch(str(tmp_path), VDDD)
+    s11 = abs((40 + 10j - 50) / (40 + 10j + 50))
+    assert result["notch.gain_db"] == pytest.approx(20 * math.log10(20), abs=0.01)
+    assert result["notch.depth_db"] == pytest.approx(20 * math.log10(40), abs=0.01)
+    assert result["notch.s11_db"] == pytest.approx(20 * math.log10(s11), abs=0.05)
+
+
+def test_notch_depth_sign(tmp_path):
+    available = tone.dbm_to_available_peak(-40)
+    notch_file(tmp_path / "notch.txt", 0.5 * available, 20 * available, 40 + 10j)
+    assert figures.notch(str(tmp_path), VDDD)["notch.depth_db"] == pytest.approx(-20 * math.log10(40), abs=0.01)
+
+
+def test_notch_needs_ready(tmp_path):
+    available = tone.dbm_to_available_peak(-40)
+    notch_file(tmp_path / "notch.txt", 20 * available, available, 40 + 10j, ready=0.0)
+    with pytest.raises(tone.MeasurementError):
+        figures.notch(str(tmp_path), VDDD)
+
+
+def test_notch_missing_run_fails(tmp_path):
+    with pytest.raises(tone.MeasurementError):
+        figures.notch(str(tmp_path), VDDD)
+
+
+def function_file(path, tone_gain, blocker_gain):
+    time = np.linspace(2.14e-6, 2.35e-6, 42001)
+    tone_out = tone_gain * tone.dbm_to_available_peak(-50)
+    blocker_out = blocker_gain * tone.dbm_to_available_peak(-30)
+    tone_part = outputs(time, tone_out, tone_out, 10e6, common=0.15)
+    blocker_part = outputs(time, blocker_out, blocker_out, 5e6, common=0.15)
+    columns = {"time": time}
+    for name in tone_part:
+        columns[name] = tone_part[name] + blocker_part[name]
+    columns["v(ready)"] = np.full_like(time, VDDD)
+    write(path, columns)
+
+
+@pytest.mark.parametrize("tone_gain, blocker_gain, expected", [
+    (20.0, 0.5, 20 * math.log10(20)),
+    (30.0, 3.0, 20.0),
+])
+def test_function_takes_the_lesser(tmp_path, tone_gain, blocker_gain, expected):
+    function_file(tmp_path / "function.txt", tone_gain, blocker_gain)
+    result = figures.slice_function(str(tmp_path), VDDD)
+    assert result["slice.function_db"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("ripple_i, ripple_q", [(150e-6, 40e-6), (40e-6, 150e-6)])
+def test_ripple_takes_the_larger(tmp_path, ripple_i, ripple_q):
+    time = np.linspace(2.14e-6, 3.15e-6, 20001)
+    columns = {"time": time, **outputs(time, ripple_i, ripple_q, 1e6), "v(ready)": np.full_like(time, VDDD)}
+    write(tmp_path / "ripple.txt", columns)
+    assert figures.ripple(str(tmp_path), VDDD)["ripple.output_uv"] == pytest.approx(150, abs=0.5)
+
+
+def test_power_of_both_supplies(tmp_path):
+    time = np.linspace(2.14e-6, 2.25e-6, 11001)
+    wobble = np.sin(2 * math.pi * 1e9 * time)
+    columns = {"time": time, "i(vsupply_a)": -5e-3 + 1e-3 * wobble, "i(vsupply_d)": -1e-3 + 0 * time,
+               "v(vdda)": 1.2 + 0 * time, "v(vddd)": 1.1 + 0 * time}
+    write(tmp_path / "power.txt", columns)
+    assert figures.power(str(tmp_path), VDDD)["power.total_mw"] == pytest.approx(7.1, abs=0.01)
+
+
+def test_command_line_fails_on_missing_input(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["figures.py", "ripple"]) == 1
+    assert figures.main(["figures.py", "nobench"]) == 2
+
+
+def wakeup_file(path, ready_at, bias_tau, common_tau):
+    time = np.linspace(0, 6e-6, 60001)
+    ready = np.where(time >= ready_at, VDDD, 0.0)
+    bias = 25e-6 * (1 - np.exp(-np.maximum(time - 0.15e-6, 0) / bias_tau))
+    common = 0.3 - 0.1 * np.exp(-np.maximum(time - 0.8e-6, 0) / common_tau)
+    columns = {"time": time, "v(out_ip)": common, "v(out_in)": common, "v(out_qp)": common,
+               "v(out_qn)": common, "v(ready)": ready, "bias_i": bias}
+    write(path, columns)
+
+
+def test_wakeup_is_ready_when_settled_before(tmp_path):
+    wakeup_file(tmp_path / "wakeup.txt", 1.6e-6, 50e-9, 50e-9)
+    assert figures.wakeup(str(tmp_path), VDDD)["wakeup.time_us"] == pytest.approx(1.55, abs=0.001)
+
+
+@pytest.mark.parametrize("bias_tau, common_tau, late", [
+    (0.5e-6, 50e-9, 0.15e-6 + 0.5e-6 * math.log(100)),
+    (50e-9, 0.3e-6, 0.8e-6 + 0.3e-6 * math.log(0.1 / 0.003)),
+])
+def test_wakeup_waits_for_the_later_quantity(tmp_path, bias_tau, common_tau, late):
+    wakeup_file(tmp_path / "wakeup.txt", 1.6e-6, bias_tau, common_tau)
+    result = figures.wakeup(str(tmp_path), VDDD)["wakeup.time_us"]
+    # the period average lags the waveform by up to one clock period
+    assert late - 50e-9 - 60e-9 < result * 1e-6 + 50e-9 <= late + 10e-9
+
+
+def test_wakeup_without_ready_fails(tmp_path):
+    wakeup_file(tmp_path / "wakeup.txt", 9e-6, 50e-9, 50e-9)
+    with pytest.raises(tone.MeasurementError):
+        figures.wakeup(str(tmp_path), VDDD)
+
+
+def tiastart_files(folder, slow_case, slow_tau, ripple=0.0):
+    time = np.linspace(0, 0.5e-6, 50001)
+    for run in figures.TIASTART_RUNS:
+        columns = {"time": time}
+        for group, prefix in figures.TIASTART_GROUPS.items():
+            tau = slow_tau if f"{group}_{run}" == slow_case else 20e-9
+            common = 0.3 + 0.9 * np.exp(-time / tau) + ripple * np.sin(2 * math.pi * 500e6 * time)
+            columns.update({f"v({prefix}_out_ip)": common, f"v({prefix}_out_in)": common,
+                            f"v({prefix}_out_qp)": 0.3 + 0 * time, f"v({prefix}_out_qn)": 0.3 + 0 * time,
+                            f"{prefix}_vcm": 0.3 + 0 * time})
+        write(folder / f"tiastart_{run}.txt", columns)
+
+
+def window_settle(tau, width=20e-9, level=0.003, amplitude=0.9):
+    return tau * math.log(amplitude * tau * (1 - math.exp(-width / tau)) / (width * level)) + width
+
+
+@pytest.mark.parametrize("slow_case", ["single_high_static", "joined_low_running"])
+def test_tiastart_takes_the_slowest_case(tmp_path, slow_case):
+    tiastart_files(tmp_path, slow_case, 60e-9)
+    result = figures.tiastart(str(tmp_path), VDDD)["tiastart.settle_us"]
+    assert result == pytest.approx(1e6 * window_settle(60e-9), abs=0.003)
+
+
+def test_tiastart_ignores_lo_ripple(tmp_path):
+    tiastart_files(tmp_path, "single_low_running", 60e-9, ripple=0.02)
+    result = figures.tiastart(str(tmp_path), VDDD)["tiastart.settle_us"]
+    assert result == pytest.approx(1e6 * window_settle(60e-9), abs=0.003)
+
+
+def test_tiastart_unsettled_fails(tmp_path):
+    tiastart_files(tmp_path, "joined_high_running", 2e-6)
+    with pytest.raises(tone.MeasurementError):
+        figures.tiastart(str(tmp_path), VDDD)
+
+
+def test_running_mean():
+    time = np.linspace(0, 100e-9, 10001)
+    points, means = tone.running_mean(time, 2 + np.sin(2 * math.pi * 100e6 * time), 10e-9, 5e-9)
+    assert np.allclose(means, 2, atol=1e-6)
+    assert points[0] == 0 and abs(points[-1] - 90e-9) < 1e-15
+    with pytest.raises(tone.MeasurementError):
+        tone.running_mean(time, time, 200e-9, 5e-9)
+
+
+def handoff_file(path, served, while_waking, handed, ready_b=6.25e-6, common_step=0.0):
+    time = np.linspace(1.85e-6, 6.9e-6, 101001)
+    wave = np.cos(2 * math.pi * 10e6 * time)
+    a_amplitude = np.where(time < 2.5e-6, served, while_waking) * (time < 4.6e-6)
+    b_amplitude = handed * (time > 4.8e-6)
+    b_common = 0.3 + common_step * (time < ready_b + 25e-9)
+    columns = {"time": time,
+               "v(a_out_ip)": 0.3 + a_amplitude / 2 * wave, "v(a_out_in)": 0.3 - a_amplitude / 2 * wave,
+               "v(b_out_ip)": b_common + b_amplitude / 2 * wave, "v(b_out_in)": b_common - b_amplitude / 2 * wave,
+               "v(a_ready)": np.where(time < 4.6e-6, VDDD, 0.0),
+               "v(b_ready)": np.where((time > 4.1e-6) & (time < 4.8e-6) | (time > ready_b), VDDD, 0.0)}
+    write(path, columns)
+
+
+@pytest.mark.parametrize("served, while_waking, handed", [(0.02, 0.01, 0.04), (0.04, 0.08, 0.01)])
+def test_handoff_ratios(tmp_path, served, while_waking, handed):
+    handoff_file(tmp_path / "handoff.txt", served, while_waking, handed)
+    result = figures.handoff(str(tmp_path), VDDD)
+    assert result["handoff.wake_change_db"] == pytest.approx(20 * math.log10(while_waking / served), abs=0.01)
+    assert result["handoff.gain_change_db"] == pytest.approx(20 * math.log10(handed / served), abs=0.01)
+    assert result["handoff.ready_cm_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_handoff_common_mode_at_ready(tmp_path):
+    handoff_file(tmp_path / "handoff.txt", 0.02, 0.02, 0.02, common_step=0.004)
+    assert figures.handoff(str(tmp_path), VDDD)["handoff.ready_cm_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_handoff_late_ready_fails(tmp_path):
+    handoff_file(tmp_path / "handoff.txt", 0.02, 0.02, 0.02, ready_b=6.8e-6)
+    with pytest.raises(tone.MeasurementError):
+        figures.handoff(str(tmp_path), VDDD)
