@@ -5,7 +5,7 @@ XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := mixer lo_buffer ota tia_network bias
 HOME_XSCHEM := $(HOME)/.xschem
 
-.PHONY: all cells setup test slice clean
+.PHONY: all cells setup test slice handoff clean
 
 all: cells
 
@@ -21,6 +21,11 @@ setup:
 # main job: the slice at the typical corner, printing its figures
 slice: all
 	signoff sim signoff/bosun_notch.toml slice --corner typical
+
+# two joined slices, the idle one waking and then a hand-off; too long for CI, so run at typical
+# and recorded in the design review
+handoff: all
+	signoff sim sweeps/handoff.toml handoff --corner typical
 
 # measurement tests, then every configuration whole
 test: all

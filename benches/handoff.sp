@@ -42,7 +42,7 @@ cb_rf2 b_c2 0 1n
 itest_p 0 bf_ip dc 0 sin(0 10u 10e6 1.9u 0 0)
 itest_n 0 bf_in dc 0 sin(0 10u 10e6 1.9u 0 180)
 
-.option method=gear reltol=1e-3 xtrtol=7
+.option method=gear reltol=1e-4 xtrtol=7
 .tran 1n 6.9u 1.85u 2n
 
 .control

@@ -33,10 +33,12 @@ cout_qn out_qn 0 0.5p
 .option method=gear reltol=1e-4
 
 .control
+* rusage after each analysis gives its CPU time to the run-time table
 save v(enable) v(vddd) @n.xs.xbias.xmout_i.nsg13_lv_nmos[ids]
 
 * enable step
 tran 0.5n 5u 0 2n
+rusage all
 let current = @n.xs.xbias.xmout_i.nsg13_lv_nmos[ids]
 let half = v(vddd)[0] / 2
 let t_enable = -1
@@ -62,6 +64,7 @@ alterparam ramp=1
 reset
 save @n.xs.xbias.xmout_i.nsg13_lv_nmos[ids]
 tran 10n 15u 0 20n
+rusage all
 let current = @n.xs.xbias.xmout_i.nsg13_lv_nmos[ids]
 let i_ramp = -1
 let i_reference = $step_current
@@ -72,7 +75,5 @@ if i_ramp > 0 and i_reference > 0
 else
   echo "ramp run failed: i_ramp $&i_ramp"
 end
-* run time for the CPU table
-rusage all
 .endc
 .end

@@ -82,32 +82,35 @@ cj_bf_qn j_bf_qn 0 2p
 .tran 1n 0.4u 0 1n
 
 .control
+* rusage after each analysis gives its CPU time to the run-time table
 set wr_singlescale
 set wr_vecnames
 save v(s_out_ip) v(s_out_in) v(s_out_qp) v(s_out_qn) v(a_out_ip) v(a_out_in) v(a_out_qp) v(a_out_qn) v(xs.vcm) v(xa.vcm)
 run
+rusage all
 let s_vcm = v(xs.vcm)
 let a_vcm = v(xa.vcm)
 wrdata tiastart_high_running.txt v(s_out_ip) v(s_out_in) v(s_out_qp) v(s_out_qn) s_vcm v(a_out_ip) v(a_out_in) v(a_out_qp) v(a_out_qn) a_vcm
 alterparam lo_start=1
 reset
 run
+rusage all
 let s_vcm = v(xs.vcm)
 let a_vcm = v(xa.vcm)
 wrdata tiastart_high_static.txt v(s_out_ip) v(s_out_in) v(s_out_qp) v(s_out_qn) s_vcm v(a_out_ip) v(a_out_in) v(a_out_qp) v(a_out_qn) a_vcm
 alterparam rail=0
 reset
 run
+rusage all
 let s_vcm = v(xs.vcm)
 let a_vcm = v(xa.vcm)
 wrdata tiastart_low_static.txt v(s_out_ip) v(s_out_in) v(s_out_qp) v(s_out_qn) s_vcm v(a_out_ip) v(a_out_in) v(a_out_qp) v(a_out_qn) a_vcm
 alterparam lo_start=0
 reset
 run
+rusage all
 let s_vcm = v(xs.vcm)
 let a_vcm = v(xa.vcm)
 wrdata tiastart_low_running.txt v(s_out_ip) v(s_out_in) v(s_out_qp) v(s_out_qn) s_vcm v(a_out_ip) v(a_out_in) v(a_out_qp) v(a_out_qn) a_vcm
-* run time for the CPU table
-rusage all
 .endc
 .end

@@ -136,3 +136,10 @@ clear gain; the draw of every later device moves with the added instances, so on
 separate the change from the sample. Remaining options are a lower offset at the TIA input (an
 input pair and loads of several times the area), a switch whose resistance depends less on the
 gate drive, or offset correction.
+
+Operating point of the startup bench
+------------------------------------
+
+The sign-off notes that the startup bench's operating point converged only through ngspice's
+transient fallback. The enable step starts from that point, with the bias block off; the cause
+has not been looked into yet, and the bench's figures are taken after the enable rises.

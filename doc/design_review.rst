@@ -22,7 +22,7 @@ not been made yet is marked so.
      - serious
      - The input impedance is budgeted as a complex number. Its real part comes from the switch,
        so Rsw is about 30 to 40 ohm (W = 32 um) and the OTA's unity-gain frequency about 300 MHz.
-     - notch bench, figure notch.s11_db at typical, slow_cold and fast_hot; RESULT_R1
+     - notch bench, figure notch.s11_db at typical, slow_cold and fast_hot; -25.5, -11.1 and -27.3 dB at typical, slow_cold and fast_hot (limit -8 dB); the port reads 50 + j5 ohm at typical
    * - R2
      - The model's mixer written as 0.90 of the port voltage reads 6 to 9 dB low.
      - moderate
@@ -36,7 +36,7 @@ not been made yet is marked so.
        CMFB sets the output PMOS current and a constant NMOS sink at each output lets it pull
        the outputs down.
      - tiastart bench, outputs and BF started at either rail with the hold already open, LO
-       static and running, one slice and two joined; RESULT_R3
+       static and running, one slice and two joined; 0.19, 0.29 and 0.11 us at typical, slow_cold and fast_hot (limit 0.8 us)
    * - R4
      - Two joined slices with both OTAs on fight over their offset difference.
      - moderate
@@ -46,52 +46,52 @@ not been made yet is marked so.
      - Wake-up reference taken with the LO running sees common-mode kicks larger than the band.
      - moderate
      - The wakeup bench keeps the LO static and averages over a clock period.
-     - wakeup bench; RESULT_R5
+     - wakeup bench; 1.56 us at every corner (limit 2 us)
    * - R6
      - PD clearing the OTA_EN synchroniser makes its first clocks read as a change.
      - moderate
      - The OTA_EN synchroniser is not cleared by PD, and a change only extends the wait.
-     - sequencer bench, PD release with OTA_EN high and low; RESULT_R6
+     - sequencer bench, PD release with OTA_EN high and low; no failures
    * - R7
      - A nominal ripple run reads near zero and proves nothing.
      - moderate
      - Ripple is also judged over five fixed-seed mismatch samples.
-     - ripple bench, rows supply_ripple and supply_ripple_mismatch; RESULT_R7
+     - ripple bench, rows supply_ripple and supply_ripple_mismatch; nominal below 1 nV at every corner; over mismatch 16 to 451 uV, four of five samples over the 200 uV limit, so the row is open. The path is VDDD ripple through the switch resistance and the DC gain that the running mixer gives the OTA offset (design notes)
    * - R8
      - Power-down at fast_hot with CLK running: the clock path switches and costs 1.2 to 2 uA.
      - serious
      - CLK is gated with PD at the pin.
      - powerdown bench at fast_hot, CLK running, LO low, sequencer as kit-cell transistors;
-       RESULT_R8
+       1.96 uA at fast_hot (limit 5 uA)
    * - R9
      - The CI run time was under-counted.
      - serious
      - LO static in the wakeup bench, the sequencer as RTL in the slice benches, five mismatch
        samples, CPU time measured per bench.
-     - CPU time table in the run-time document; RESULT_R9
+     - CPU time table in the run-time document; 23.5 minutes of wall time and 140 CPU minutes for the whole sign-off run on 8 cores
    * - S1
      - A slice that wakes or sleeps ties the shared BF nodes of the slice that serves them to
        VCM through its hold switches.
      - serious
      - The hold closes only while the slice's own OTA is on (bias_en and its accepted OTA_EN)
        and cm_en is low; in power-down and with OTA_EN low the switches are open.
-     - sequencer bench (hold never high with OTA_EN low or PD high); RESULT_S1
+     - sequencer bench (hold never high with OTA_EN low or PD high); no failures; the handoff bench (make handoff, typical) reads a change of -0.0001 dB in the serving slice's output while the other slice wakes
    * - S2
      - With outputs and BF at VDDA the input pair is off and a CMFB that only turns the output
        PMOS off cannot pull the outputs down.
      - serious
      - A constant NMOS sink at each OTA output, independent of the first stage; tiastart starts
        with the hold already released.
-     - tiastart bench; RESULT_S2
+     - tiastart bench; as R3
    * - S3
      - The powerdown bench with the sequencer as RTL misses its leakage and the clock gate.
      - moderate
      - The powerdown bench runs the sequencer's synthesised netlist as kit-cell transistors,
        clock gate included.
-     - powerdown bench; RESULT_S3
+     - powerdown bench; 1.96 uA at fast_hot; a separate run of the sequencer's gate netlist alone drew 0.53 uA there with CLK running
    * - S4
      - After an OTA_EN change READY can rise with the hold still closed.
      - moderate
      - After the last change cm_en stays low for 12 clocks and READY follows 16 clocks after
        cm_en, as at wake-up.
-     - sequencer bench (OTA_EN changes in every phase); RESULT_S4
+     - sequencer bench (OTA_EN changes in every phase); no failures; in the handoff bench the new slice's output common mode at READY lies within 0.002 mV of its final value

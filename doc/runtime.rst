@@ -3,14 +3,25 @@ Bench run times
 
 Every bench runs as one ngspice process on one thread, and the sign-off runs as many of them at
 once as the machine has cores. The table gives the CPU time of each bench at the typical corner,
-read from the ngspice analysis time in its log, for the run named below; samples are the
-mismatch samples that a row draws at that corner. The slice benches with the LO running cost
-most, because the two LO buffers set a time step of about 20 ps while the LO runs.
+read from the ngspice analysis time in its logs. The runs at typical are the nominal run and the
+mismatch samples that a row draws there. The slice benches with the LO running cost most,
+because the two LO buffers hold the time step near 20 ps while the LO runs.
 
-The table was made by ``python3 tools/cpu_table.py build/signoff/bosun_notch`` after the run
-RUNTIME_RUN, on the 8-core machine that runs CI.
+The table was written by ``python3 tools/cpu_table.py build/signoff/bosun_notch`` from a run of
+``signoff run signoff/bosun_notch.toml`` on the 8-core machine that runs CI, which ended
+SIGNOFF OPEN.
 
 .. include:: runtime_table.rst
 
-The whole run took RUNTIME_WALL of wall time and RUNTIME_CPU of CPU time there. On a 2-core
-machine the CPU time sets the wall time, about RUNTIME_TWO.
+The tiastart and startup decks run several analyses, and in that run their logs held the time of
+the last analysis only, so their rows read low (tiastart ran about 9.5 CPU minutes at each
+corner). Both decks now report every analysis.
+
+The whole run took 23.5 minutes of wall time and 140 minutes of CPU time, about a third of it in
+the ripple bench's eight runs and another third in the notch bench's eighteen. The last bench to
+finish was tiastart, whose three runs start late and take about 10 minutes each. On a 2-core
+machine the CPU time sets the wall time, about 70 minutes.
+
+The handoff bench is not part of that run. It joins two slices and runs one sequencer as its gate
+netlist with the gear method, and takes about 14 CPU minutes at typical, so it is run by
+``make handoff`` at typical alone.

@@ -22,11 +22,42 @@ them. A sequencer brings the slice out of power-down.
 ## Results
 
 Every figure below is from the schematic, with estimated wire loads, in ngspice with the kit's
-models. Nothing is drawn or extracted yet. The figures come from the run
-`signoff run signoff/bosun_notch.toml` of RESULTS_RUN; rows with mismatch samples give the worst
-sample. A limit is the specification's.
+models. Nothing is drawn or extracted yet, so the rows that the specification judges extracted
+stand on the schematic for now. The figures come from one run of
+`signoff run signoff/bosun_notch.toml`, which ended SIGNOFF OPEN; each cell is the worst run at
+that corner, mismatch samples included where the row draws them, and an empty cell is a corner
+that the row does not use. The table is written by `tools/results_table.py` from that run's
+`spec/values.csv`. A limit is the specification's.
 
-RESULTS_TABLE
+| row | figure | limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| notch_depth | notch.depth_db | at least 20 dB | 45.72 | 36.05 | 37.53 |
+| endfire_gain | notch.gain_db | at least 20 dB | 24.74 | 23.02 | 23.59 |
+| endfire_s11 | notch.s11_db | at most -8 dB | -25.45 | -11.12 | -27.34 |
+| supply_ripple | ripple.output_uv | at most 200 uV | 5.155e-07 | 2.932e-07 | 5.417e-07 |
+| supply_ripple_mismatch | ripple.output_uv | at most 200 uV | 451.1 |  |  |
+| wakeup_time | wakeup.time_us | at most 2 us | 1.561 | 1.561 | 1.561 |
+| powerdown_current | powerdown.current_ua | at most 5 uA |  |  | 1.964 |
+| active_power | power.total_mw | at most 24 mW | 10.75 |  |  |
+| noise_figure (stretch) | noise.nf_dsb_db | at most 6 dB | 8.722 | 9.191 | 8.438 |
+| model_gain_error | model.gain_error_db | at most 1 dB | no value |  |  |
+| function_typical | slice.function_db | at least 20 dB | 24.74 |  |  |
+| function_corners | slice.function_db | at least 20 dB | 24.74 | 23 | 23.59 |
+| ota_stability_dm | stability.dm_margin_deg | at least 45 deg | 69.5 | 64.89 | 74.27 |
+| ota_stability_cm | stability.cm_margin_deg | at least 45 deg | 64.86 | 68.14 | 67.82 |
+| tia_startup | tiastart.settle_us | at most 0.8 us | 0.19 | 0.288 | 0.108 |
+| bias_startup_time | startup.time_us | at most 1 us | 0.05269 | 0.04146 | 0.03948 |
+| bias_startup_ramp | startup.ramp_ratio | 0.99 to 1.01 | 1 | 1 | 1 |
+| sequencer_bench | sequencer.failures | at most 0 | 0 |  |  |
+| sequencer_setup | flow.setup_slack_ns | at least 0 ns | no value |  |  |
+| sequencer_hold | flow.hold_slack_ns | at least 0 ns | no value |  |  |
+| sequencer_route | flow.route_violations | at most 0 | no value |  |  |
+
+The nominal ripple reads below 1 nV because a nominal slice is exactly symmetric; over mismatch
+four of five samples exceed the limit, and the row is open (see the design notes). The noise
+figure is an estimate from .noise of a baseband equivalent, since ngspice has no periodic noise
+analysis. The model and the sequencer's place-and-route flow are not built yet, so their rows
+have no value. Every open item is listed in `signoff/pending`.
 
 ## Sign-off
 
