@@ -64,8 +64,12 @@ Truncation tolerance with XSPICE devices
 ----------------------------------------
 
 ngspice lowers trtol to 1 when a circuit holds XSPICE devices, which the sequencer's
-co-simulation brings into every slice bench, and this doubled their time. The benches set
-xtrtol to the same value as trtol, 30 for the LO benches, after a comparison of the figures.
+co-simulation brings into every slice bench. The LO benches set trtol and xtrtol to 30 and chgtol
+to 1e-12. In short trials trtol 30 made an LO buffer with its mixer 1.7 times faster than trtol 7,
+and chgtol 1e-12 made the slice 1.3 times faster.
+Against ngspice's default tolerances the notch bench at typical then reads the end-fire gain
+0.21 dB higher (24.74 against 24.53 dB), S11 0.23 dB lower (-25.45 against -25.22 dB) and the
+nominal depth 1.6 dB higher, small beside the margins to the limits but on the optimistic side.
 
 Co-simulation after reset
 -------------------------
