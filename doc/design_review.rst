@@ -1,7 +1,7 @@
 Design review
 =============
 
-The slice plan was reviewed before design by reviewers who had no part in it. Each finding
+The slice plan was reviewed before design work began, independently of its writing. Each finding
 below names a failing case, its severity, the fix taken into the plan, and the test or run that
 covers it now. Findings R1 to R9 come from the first review and S1 to S4 from a second reading of
 the plan. The results column gives what the named run printed on the schematic; a run that has

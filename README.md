@@ -103,5 +103,5 @@ CI runs `.ci/run`, which calls the same two targets.
 | `rtl/`, `tb/`, `synth/` | sequencer RTL, its self-checking Icarus bench, and its synthesis onto the kit's cells |
 | `benches/` | one ngspice deck per bench, the shared fixture, and the tone measurement |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | measurement and sequencer tests (pytest), planted faults |
+| `tests/` | measurement tests (pytest) and planted faults |
 | `doc/` | design review, design notes and bench run times |
