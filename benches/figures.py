@@ -143,35 +143,40 @@ def wakeup(folder, vddd):
 
 
 TIASTART_RUNS = [f"{rail}_{lo}" for rail in ("high", "low") for lo in ("static", "running")]
+TIASTART_EDGE_RUNS = ["edge_high_static", "edge_low_static"]
 TIASTART_GROUPS = {"single": "s", "joined": "a"}
+TIASTART_RELEASE = 620e-9
 TIASTART_WINDOW = 20e-9
 TIASTART_STEP = 2e-9
 
 
 def tiastart(folder, vddd):
-    """Hold released at time zero with outputs and BF at a rail. The output common mode of each
-    TIA and its slice's vcm are averaged over 20 ns, eight LO periods, which takes out the LO's
-    kicks; the figure is the end of the last window outside 1% of vcm, worst over the cases."""
+    """Outputs and BF start at a rail. In the plain runs the hold is already released at time
+    zero; in the edge runs the OTAs are enabled with the hold closed and the hold opens at
+    620 ns. The output common mode of each TIA and its slice's vcm are averaged over 20 ns,
+    eight LO periods, which takes out the LO's kicks; the figure is the end of the last window
+    after the release that lies outside 1% of vcm, less the release time, worst over the cases."""
     worst = 0.0
-    for run in TIASTART_RUNS:
+    for run in TIASTART_RUNS + TIASTART_EDGE_RUNS:
+        release = TIASTART_RELEASE if run in TIASTART_EDGE_RUNS else 0.0
         names = ["time"]
         for prefix in TIASTART_GROUPS.values():
             names += [f"v({prefix}_out_{pin})" for pin in ("ip", "in", "qp", "qn")] + [f"{prefix}_vcm"]
         columns = tone.read_wrdata(os.path.join(folder, f"tiastart_{run}.txt"), names)
         time = columns["time"]
         for group, prefix in TIASTART_GROUPS.items():
-            _, vcm = tone.running_mean(time, columns[f"{prefix}_vcm"], TIASTART_WINDOW, TIASTART_STEP)
-            last_end = 0.0
+            _, vcm = tone.running_mean(time, columns[f"{prefix}_vcm"], TIASTART_WINDOW, TIASTART_STEP, release)
+            last_end = release
             for side in ("i", "q"):
                 common = (columns[f"v({prefix}_out_{side}p)"] + columns[f"v({prefix}_out_{side}n)"]) / 2
-                points, means = tone.running_mean(time, common, TIASTART_WINDOW, TIASTART_STEP)
+                points, means = tone.running_mean(time, common, TIASTART_WINDOW, TIASTART_STEP, release)
                 outside = np.abs(means - vcm) > 0.01 * vcm
                 if outside[-1]:
                     raise tone.MeasurementError(f"{group} {run}: output common mode has not settled by the end of the run")
                 if outside.any():
                     last_end = max(last_end, float(points[np.nonzero(outside)[0][-1]]) + TIASTART_WINDOW)
-            print(f"{group}_{run}_us = {1e6 * last_end:.4f}")
-            worst = max(worst, last_end)
+            print(f"{group}_{run}_us = {1e6 * (last_end - release):.4f}")
+            worst = max(worst, last_end - release)
     return {"tiastart.settle_us": 1e6 * worst}
 
 

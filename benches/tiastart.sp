@@ -13,11 +13,15 @@ bosun-notch tiastart bench: TIA start from either rail with the hold already rel
 .param rail=1 lo_start=0 lo_period=2.5n
 .param lo_width={lo_period/4-50p}
 
+* edge = 0: the OTAs are on with the hold open from the start
+* edge = 1: they are enabled with the hold closed at 20 ns, and the hold opens 12 clocks later
+.param edge=0 enable_at=20n release_at=620n
+
 * one slice on its own (s) and two slices joined at BF, a serving and b idle
 xs s_rf1 s_rf2 lo_0 lo_90 lo_180 lo_270 lo_0 lo_90 lo_180 lo_270
-+ s_out_ip s_out_in s_out_qp s_out_qn s_bf_ip s_bf_in s_bf_qp s_bf_qn on on off vdda vddd 0 slice_analog
++ s_out_ip s_out_in s_out_qp s_out_qn s_bf_ip s_bf_in s_bf_qp s_bf_qn on ota hold vdda vddd 0 slice_analog
 xa a_rf1 a_rf2 lo_0 lo_90 lo_180 lo_270 lo_0 lo_90 lo_180 lo_270
-+ a_out_ip a_out_in a_out_qp a_out_qn j_bf_ip j_bf_in j_bf_qp j_bf_qn on on off vdda vddd 0 slice_analog
++ a_out_ip a_out_in a_out_qp a_out_qn j_bf_ip j_bf_in j_bf_qp j_bf_qn on ota hold vdda vddd 0 slice_analog
 xb b_rf1 b_rf2 lo_0 lo_90 lo_180 lo_270 lo_0 lo_90 lo_180 lo_270
 + b_out_ip b_out_in b_out_qp b_out_qn j_bf_ip j_bf_in j_bf_qp j_bf_qn on off off vdda vddd 0 slice_analog
 
@@ -25,6 +29,8 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 von on 0 {vddd}
 voff off 0 0
+vota ota 0 pwl(0 {vddd*(1-edge)} {enable_at} {vddd*(1-edge)} {enable_at+50p} {vddd})
+vhold hold 0 pwl(0 0 {enable_at} 0 {enable_at+50p} {vddd*edge} {release_at} {vddd*edge} {release_at+50p} 0)
 
 * LO through 50 ohm with 50 ps edges, shared by every slice
 vlo_0 l_0 0 pulse(0 {vddd} {lo_start} 50p 50p {lo_width} {lo_period})
@@ -112,5 +118,20 @@ rusage all
 let s_vcm = v(xs.vcm)
 let a_vcm = v(xa.vcm)
 wrdata tiastart_low_running.txt v(s_out_ip) v(s_out_in) v(s_out_qp) v(s_out_qn) s_vcm v(a_out_ip) v(a_out_in) v(a_out_qp) v(a_out_qn) a_vcm
+alterparam edge=1
+alterparam lo_start=1
+reset
+tran 1n 1.02u 0 1n
+rusage all
+let s_vcm = v(xs.vcm)
+let a_vcm = v(xa.vcm)
+wrdata tiastart_edge_low_static.txt v(s_out_ip) v(s_out_in) v(s_out_qp) v(s_out_qn) s_vcm v(a_out_ip) v(a_out_in) v(a_out_qp) v(a_out_qn) a_vcm
+alterparam rail=1
+reset
+tran 1n 1.02u 0 1n
+rusage all
+let s_vcm = v(xs.vcm)
+let a_vcm = v(xa.vcm)
+wrdata tiastart_edge_high_static.txt v(s_out_ip) v(s_out_in) v(s_out_qp) v(s_out_qn) s_vcm v(a_out_ip) v(a_out_in) v(a_out_qp) v(a_out_qn) a_vcm
 .endc
 .end

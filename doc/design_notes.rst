@@ -126,20 +126,24 @@ symmetric. Over five fixed-seed mismatch samples at typical it reads 16 to 451 u
 the five samples exceed the 200 uV limit. The row is open in the pending list.
 
 Runs of the worst sample with ripple on one supply at a time give 13 uV from VDDA alone and 439
-uV (I) from VDDD alone, and 1.7 uV with the LO static. So the path runs through the LO: VDDD
-sets the gate drive of the mixer switches, and with the LO running the switches connect the four
-BF nodes of each element through the RF node. That path presents about 160 ohm across the TIA
-inputs at DC, so the OTA offset appears at the output multiplied by about 13 (3 to 4.5 mV in this
-sample against 0.25 to 0.7 mV with the LO static), and the 20 mV ripple on VDDD moves the switch
-resistance, and with it this gain, by about 5%. The plan's budget took 1% of switch resistance
-and no such gain.
+uV (I) from VDDD alone, and 1.7 uV with the LO static, so the path runs through the LO. With the
+LO running the switches connect the four BF nodes of each element through the RF node, which
+presents about 160 ohm across the TIA inputs at DC, so the OTA offset appears at the output
+multiplied by about 13 (3 to 4.5 mV in this sample against 0.25 to 0.7 mV with the LO static),
+and the 20 mV ripple on VDDD moves the switch resistance, and with it this gain, by about 5%.
+That path accounts for at most about 0.2 mV of the 0.44 mV, so at least half comes another way,
+most likely a current injected at the BF nodes in proportion to the gate swing (channel charge
+and feedthrough of the switches) or edge timing of the VDDD-powered LO chains that differs from
+phase to phase. Three runs would separate the paths: the same seed with the OTAs nominal, the LO
+at 400 MHz against 1 GHz (an injected current scales with the LO frequency), and the ratio of I
+to Q ripple against the ratio of their offsets. The plan's budget took 1% of switch resistance
+and neither path.
 
 First attempt: each switch drawn as four instances of 8 um, so that the kit's per-instance
 length error averages. The VDDD-only run of the same seed read 444 uV (I) and 186 uV (Q), no
 clear gain; the draw of every later device moves with the added instances, so one seed does not
-separate the change from the sample. Remaining options are a lower offset at the TIA input (an
-input pair and loads of several times the area), a switch whose resistance depends less on the
-gate drive, or offset correction.
+separate the change from the sample, and the change does not address the offset path. The
+separating runs above come before a second attempt.
 
 Operating point of the startup bench
 ------------------------------------

@@ -36,7 +36,8 @@ not been made yet is marked so.
        CMFB sets the output PMOS current and a constant NMOS sink at each output lets it pull
        the outputs down.
      - tiastart bench, outputs and BF started at either rail with the hold already open, LO
-       static and running, one slice and two joined; 0.19, 0.29 and 0.11 us at typical, slow_cold and fast_hot (limit 0.8 us)
+       static and running, and with the OTAs enabled under the hold (see C3), one slice and two
+       joined; 0.19, 0.29 and 0.11 us at typical, slow_cold and fast_hot (limit 0.8 us)
    * - R4
      - Two joined slices with both OTAs on fight over their offset difference.
      - moderate
@@ -95,3 +96,51 @@ not been made yet is marked so.
      - After the last change cm_en stays low for 12 clocks and READY follows 16 clocks after
        cm_en, as at wake-up.
      - sequencer bench (OTA_EN changes in every phase); no failures; in the handoff bench the new slice's output common mode at READY lies within 0.002 mV of its final value
+
+Review of the changes
+---------------------
+
+The changes to the plan (the sequencer's hold and OTA_EN rules, the OTA's output sinks and
+resistive hold, the bench conventions and the open ripple row) were reviewed by reading and short
+Icarus runs, independently of their design. No ngspice run was part of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run, and result
+   * - C1
+     - A sequencer whose pd is high from time zero with no edge never clears in simulation, and
+       ota_on, hold and ready stay unknown after release.
+     - moderate
+     - The registers also clear on gated edges while bias_en is low.
+     - sequencer bench, second instance with pd high from its declaration; no failures, and the
+       bench reports one failure against the earlier RTL
+   * - C2
+     - A slice with OTA_EN low raises READY while its outputs float, so READY does not mean that
+       the output common mode has settled.
+     - minor
+     - The port table now says that an idle slice's READY means its bias has settled.
+     - none needed
+   * - C3
+     - The enable edge of a joined slice, the case of R3, was covered at typical only.
+     - moderate
+     - The tiastart bench adds two runs that enable the OTAs with the hold closed and open it
+       12 clocks later, outputs and BF at either rail, one slice and two joined, at every corner.
+     - tiastart bench at slow_cold: the four edge cases have settled by the release (0 us),
+       and the row reads 0.29 us from the plain cases
+   * - C4
+     - An OTA_EN pulse shorter than a clock that straddles an edge turns the OTA on for one clock.
+     - minor
+     - None: the pin must hold its level for at least three clocks around a hand-off, so such
+       a pulse is outside the port's contract.
+     - sequencer bench (one-edge pulse case, expected behaviour)
+   * - C5
+     - The first ripple analysis accounted for at most half of the measured ripple.
+     - moderate
+     - The design notes now say so and name the runs that separate the paths.
+     - ripple row open in the pending list

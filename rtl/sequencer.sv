@@ -69,6 +69,15 @@ module sequencer #(
         end
         if (count == WIDTH'(LAST)) ready <= 1'b1;
       end
+    end else begin
+      // a simulator may start pd high with no edge, so the clear is repeated
+      // on the gated edges of the release synchroniser
+      started  <= 1'b0;
+      accepted <= 1'b0;
+      count    <= '0;
+      cm_en    <= 1'b0;
+      hold     <= 1'b0;
+      ready    <= 1'b0;
     end
 
   assign ota_on = accepted & bias_en;

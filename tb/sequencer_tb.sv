@@ -331,6 +331,29 @@ module sequencer_tb;
     report();
   end
 
+  // a second sequencer whose pd is high from time zero with no edge, so only the
+  // gated edges after its release can clear it
+  logic quiet_pd = 1'b1;
+  wire quiet_bias_en, quiet_ota_on, quiet_hold, quiet_ready;
+
+  sequencer quiet (
+      .pd     (quiet_pd),
+      .clk,
+      .ota_en (1'b1),
+      .bias_en(quiet_bias_en),
+      .ota_on (quiet_ota_on),
+      .hold   (quiet_hold),
+      .ready  (quiet_ready)
+  );
+
+  initial begin
+    #(PERIOD * 2 + PERIOD / 4) quiet_pd = 1'b0;
+    #(PERIOD * 40);
+    if ({quiet_bias_en, quiet_ota_on, quiet_hold, quiet_ready} !== 4'b1101)
+      fail($sformatf("pd high from time zero left (bias_en ota_on hold ready) at %b %b %b %b",
+                     quiet_bias_en, quiet_ota_on, quiet_hold, quiet_ready));
+  end
+
   initial begin
     #(PERIOD * WATCHDOG_CLOCKS * 2);
     fail("bench did not finish");

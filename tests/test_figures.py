@@ -147,12 +147,16 @@ def test_wakeup_without_ready_fails(tmp_path):
 
 
 def tiastart_files(folder, slow_case, slow_tau, ripple=0.0):
-    time = np.linspace(0, 0.5e-6, 50001)
-    for run in figures.TIASTART_RUNS:
+    for run in figures.TIASTART_RUNS + figures.TIASTART_EDGE_RUNS:
+        release = figures.TIASTART_RELEASE if run in figures.TIASTART_EDGE_RUNS else 0.0
+        time = np.linspace(0, release + 0.5e-6, 20001)
+        after = np.maximum(time - release, 0)
         columns = {"time": time}
         for group, prefix in figures.TIASTART_GROUPS.items():
             tau = slow_tau if f"{group}_{run}" == slow_case else 20e-9
-            common = 0.3 + 0.9 * np.exp(-time / tau) + ripple * np.sin(2 * math.pi * 500e6 * time)
+            # before the release the hold keeps the outputs anywhere, here at the rail
+            common = np.where(time < release, 1.2, 0.3 + 0.9 * np.exp(-after / tau))
+            common = common + ripple * np.sin(2 * math.pi * 500e6 * time)
             columns.update({f"v({prefix}_out_ip)": common, f"v({prefix}_out_in)": common,
                             f"v({prefix}_out_qp)": 0.3 + 0 * time, f"v({prefix}_out_qn)": 0.3 + 0 * time,
                             f"{prefix}_vcm": 0.3 + 0 * time})
@@ -163,7 +167,7 @@ def window_settle(tau, width=20e-9, level=0.003, amplitude=0.9):
     return tau * math.log(amplitude * tau * (1 - math.exp(-width / tau)) / (width * level)) + width
 
 
-@pytest.mark.parametrize("slow_case", ["single_high_static", "joined_low_running"])
+@pytest.mark.parametrize("slow_case", ["single_high_static", "joined_low_running", "joined_edge_low_static"])
 def test_tiastart_takes_the_slowest_case(tmp_path, slow_case):
     tiastart_files(tmp_path, slow_case, 60e-9)
     result = figures.tiastart(str(tmp_path), VDDD)["tiastart.settle_us"]

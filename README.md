@@ -91,7 +91,7 @@ CI runs `.ci/run`, which calls the same two targets.
 | PD | in | power-down, active high, asynchronous; high while the supplies ramp |
 | OTA_EN | in | high: this slice's TIAs serve its BF nodes; exactly one slice of a joined group is high |
 | CLK | in | 20 MHz sequencer clock, gated with PD at the pin |
-| READY | out | high once bias and output common mode have settled |
+| READY | out | high once bias and output common mode have settled; a slice with OTA_EN low raises it once its bias has settled, while its outputs float |
 | VDDA, VDDD, VSS | supply | 1.14 to 1.26 V; VDDA feeds the TIAs and bias, VDDD the LO buffers and sequencer |
 
 ## Contents
