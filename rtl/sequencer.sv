@@ -46,14 +46,8 @@ module sequencer #(
   assign changed = !started || ota_sync[1] != accepted;
 
   always_ff @(posedge clk_gated or posedge pd)
-    if (pd) begin
-      started  <= 1'b0;
-      accepted <= 1'b0;
-      count    <= '0;
-      cm_en    <= 1'b0;
-      hold     <= 1'b0;
-      ready    <= 1'b0;
-    end else if (bias_en) begin
+    if (pd) {started, accepted, count, cm_en, hold, ready} <= '0;
+    else if (bias_en) begin
       if (changed) begin
         started  <= 1'b1;
         accepted <= ota_sync[1];
@@ -72,12 +66,7 @@ module sequencer #(
     end else begin
       // a simulator may start pd high with no edge, so the clear is repeated
       // on the gated edges of the release synchroniser
-      started  <= 1'b0;
-      accepted <= 1'b0;
-      count    <= '0;
-      cm_en    <= 1'b0;
-      hold     <= 1'b0;
-      ready    <= 1'b0;
+      {started, accepted, count, cm_en, hold, ready} <= '0;
     end
 
   assign ota_on = accepted & bias_en;
