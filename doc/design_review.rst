@@ -63,13 +63,13 @@ not been made yet is marked so.
      - serious
      - CLK is gated with PD at the pin.
      - powerdown bench at fast_hot, CLK running, LO low, sequencer as kit-cell transistors;
-       1.96 uA at fast_hot (limit 5 uA)
+       1.94 uA at fast_hot (limit 5 uA)
    * - R9
      - The CI run time was under-counted.
      - serious
      - LO static in the wakeup bench, the sequencer as RTL in the slice benches, five mismatch
        samples, CPU time measured per bench.
-     - CPU time table in the run-time document; 23.5 minutes of wall time and 140 CPU minutes for the whole sign-off run on 8 cores
+     - CPU time table in the run-time document; 23.5 minutes of wall time and 134 CPU minutes for the whole of .ci/run on 8 cores
    * - S1
      - A slice that wakes or sleeps ties the shared BF nodes of the slice that serves them to
        VCM through its hold switches.
@@ -89,7 +89,7 @@ not been made yet is marked so.
      - moderate
      - The powerdown bench runs the sequencer's synthesised netlist as kit-cell transistors,
        clock gate included.
-     - powerdown bench; 1.96 uA at fast_hot; a separate run of the sequencer's gate netlist alone drew 0.53 uA there with CLK running
+     - powerdown bench; 1.94 uA at fast_hot; a separate run of the sequencer's gate netlist alone drew 0.53 uA there with CLK running
    * - S4
      - After an OTA_EN change READY can rise with the hold still closed.
      - moderate

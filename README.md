@@ -23,8 +23,9 @@ them. A sequencer brings the slice out of power-down.
 
 Every figure below is from the schematic, with estimated wire loads, in ngspice with the kit's
 models. Nothing is drawn or extracted yet, so the rows that the specification judges extracted
-stand on the schematic for now. The figures come from one run of
-`signoff run signoff/bosun_notch.toml`, which ended SIGNOFF OPEN; each cell is the worst run at
+stand on the schematic for now. The figures come from the run of
+`signoff run signoff/bosun_notch.toml` that `.ci/run` made on a clean clone, which ended
+SIGNOFF OPEN; each cell is the worst run at
 that corner, mismatch samples included where the row draws them, and an empty cell is a corner
 that the row does not use. The table is written by `tools/results_table.py` from that run's
 `spec/values.csv`. A limit is the specification's.
@@ -37,7 +38,7 @@ that the row does not use. The table is written by `tools/results_table.py` from
 | supply_ripple | ripple.output_uv | at most 200 uV | 5.155e-07 | 2.932e-07 | 5.417e-07 |
 | supply_ripple_mismatch | ripple.output_uv | at most 200 uV | 451.1 |  |  |
 | wakeup_time | wakeup.time_us | at most 2 us | 1.561 | 1.561 | 1.561 |
-| powerdown_current | powerdown.current_ua | at most 5 uA |  |  | 1.964 |
+| powerdown_current | powerdown.current_ua | at most 5 uA |  |  | 1.938 |
 | active_power | power.total_mw | at most 24 mW | 10.75 |  |  |
 | noise_figure (stretch) | noise.nf_dsb_db | at most 6 dB | 8.722 | 9.191 | 8.438 |
 | model_gain_error | model.gain_error_db | at most 1 dB | no value |  |  |
