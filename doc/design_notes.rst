@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while the slice was designed and simulated, with its cause and the
-fix that was taken. The figures named here come from schematic runs at the corner given.
+fix that was taken. The figures named here come from schematic runs in ngspice at the corner
+given, either block runs made while the cells were designed or the benches named beside them;
+none is from a model or an extracted layout.
 
 Mixer switch resistance
 -----------------------

@@ -136,6 +136,35 @@ module sequencer_tb;
     ota_en = level;
   endtask
 
+  // a wake-up with ota_en at start, then one change sampled on edge first and, unless
+  // second is 0, a change back sampled on edge second
+  task automatic ota_en_case(string name, logic start, int first, int second, int last_clock,
+                             string ota, string hold_want, string cm, string ready_want);
+    scenario = name;
+    wake(start);
+    set_ota_en(~start, first);
+    if (second != 0) set_ota_en(start, second);
+    wait_clock(last_clock);
+    expect_all(" +2", ota, hold_want, cm, ready_want);
+    power_down();
+  endtask
+
+  // pd asserted after clock number at_clock of a wake-up with ota_en high, then a clean restart
+  task automatic pd_case(string name, int at_clock, string bias, string ota, string hold_want,
+                         string cm, string ready_want);
+    scenario = name;
+    wake(1'b1);
+    wait_clock(at_clock);
+    power_down();
+    expect_all(bias, ota, hold_want, cm, ready_want);
+    scenario = {"restart after ", name};
+    wake(1'b1);
+    wait_clock(40);
+    expect_plain_high();
+    expect_wakeup(31.0, 32.0);
+    power_down();
+  endtask
+
   // wake-up time in clock periods
   task automatic expect_wakeup(real least, real most);
     real periods;
@@ -207,57 +236,20 @@ module sequencer_tb;
     expect_plain_high();
     power_down();
 
-    scenario = "ota_en rise in the synchroniser";
-    wake(1'b0);
-    set_ota_en(1'b1, 2);
-    wait_clock(40);
-    expect_all(" +2", " +4", " +4 -17", " +17", " +33");
-    power_down();
-
-    scenario = "ota_en fall in the synchroniser";
-    wake(1'b1);
-    set_ota_en(1'b0, 2);
-    wait_clock(40);
-    expect_all(" +2", " +3 -4", " +3 -4", " +17", " +33");
-    power_down();
-
-    scenario = "ota_en changes in the bias window";
-    wake(1'b1);
-    set_ota_en(1'b0, 8);
-    set_ota_en(1'b1, 12);
-    wait_clock(50);
-    expect_all(" +2", " +3 -10 +14", " +3 -10 +14 -27", " +27", " +43");
-    power_down();
-
-    scenario = "ota_en changes in the ready wait";
-    wake(1'b1);
-    set_ota_en(1'b0, 20);
-    set_ota_en(1'b1, 30);
-    wait_clock(70);
-    expect_all(" +2", " +3 -22 +32", " +3 -16 +32 -45", " +16 -22 +45", " +61");
-    power_down();
-
-    scenario = "ota_en rise after ready";
-    wake(1'b0);
-    set_ota_en(1'b1, 40);
-    wait_clock(80);
-    expect_all(" +2", " +42", " +42 -55", " +16 -42 +55", " +32 -42 +71");
-    power_down();
-
-    scenario = "ota_en fall after ready";
-    wake(1'b1);
-    set_ota_en(1'b0, 40);
-    wait_clock(80);
-    expect_all(" +2", " +3 -42", " +3 -16", " +16 -42 +55", " +32 -42 +71");
-    power_down();
-
-    scenario = "ota_en high for one edge after ready";
-    wake(1'b0);
-    set_ota_en(1'b1, 40);
-    set_ota_en(1'b0, 41);
-    wait_clock(80);
-    expect_all(" +2", " +42 -43", " +42 -43", " +16 -42 +56", " +32 -42 +72");
-    power_down();
+    ota_en_case("ota_en rise in the synchroniser", 1'b0, 2, 0, 40,
+                " +4", " +4 -17", " +17", " +33");
+    ota_en_case("ota_en fall in the synchroniser", 1'b1, 2, 0, 40,
+                " +3 -4", " +3 -4", " +17", " +33");
+    ota_en_case("ota_en changes in the bias window", 1'b1, 8, 12, 50,
+                " +3 -10 +14", " +3 -10 +14 -27", " +27", " +43");
+    ota_en_case("ota_en changes in the ready wait", 1'b1, 20, 30, 70,
+                " +3 -22 +32", " +3 -16 +32 -45", " +16 -22 +45", " +61");
+    ota_en_case("ota_en rise after ready", 1'b0, 40, 0, 80,
+                " +42", " +42 -55", " +16 -42 +55", " +32 -42 +71");
+    ota_en_case("ota_en fall after ready", 1'b1, 40, 0, 80,
+                " +3 -42", " +3 -16", " +16 -42 +55", " +32 -42 +71");
+    ota_en_case("ota_en high for one edge after ready", 1'b0, 40, 41, 80,
+                " +42 -43", " +42 -43", " +16 -42 +56", " +32 -42 +72");
 
     scenario = "ota_en pulse between edges after ready";
     wake(1'b1);
@@ -269,34 +261,9 @@ module sequencer_tb;
     expect_plain_high();
     power_down();
 
-    scenario = "pd in the bias window";
-    wake(1'b1);
-    wait_clock(9);
-    power_down();
-    expect_all(" +2 -10", " +3 -10", " +3 -10", "", "");
-    scenario = "restart after pd in the bias window";
-    wake(1'b1);
-    wait_clock(40);
-    expect_plain_high();
-    expect_wakeup(31.0, 32.0);
-
-    scenario = "pd in the ready wait";
-    power_down();
-    wake(1'b1);
-    wait_clock(24);
-    power_down();
-    expect_all(" +2 -25", " +3 -25", " +3 -16", " +16 -25", "");
-    scenario = "restart after pd in the ready wait";
-    wake(1'b1);
-    wait_clock(40);
-    expect_plain_high();
-
-    scenario = "pd after ready";
-    power_down();
-    wake(1'b1);
-    wait_clock(40);
-    power_down();
-    expect_all(" +2 -41", " +3 -41", " +3 -16", " +16 -41", " +32 -41");
+    pd_case("pd in the bias window", 9, " +2 -10", " +3 -10", " +3 -10", "", "");
+    pd_case("pd in the ready wait", 24, " +2 -25", " +3 -25", " +3 -16", " +16 -25", "");
+    pd_case("pd after ready", 40, " +2 -41", " +3 -41", " +3 -16", " +16 -41", " +32 -41");
 
     scenario = "short pd pulse after ready";
     wake(1'b1);
