@@ -5,7 +5,7 @@ XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := mixer lo_buffer ota tia_network bias
 HOME_XSCHEM := $(HOME)/.xschem
 
-.PHONY: all cells setup test slice handoff clean
+.PHONY: all cells setup test slice handoff layout clean
 
 all: cells
 
@@ -46,6 +46,16 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 clean:
 	rm -rf build
+
+# layout of the core and its blocks, drawn by KLayout scripts with the kit's PCells
+LAYOUT_BLOCKS := mixer ota tia_network
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -rd output=$@ -r $<
 
 # sequencer
 SEQUENCER_RTL := rtl/sequencer.sv

@@ -51,12 +51,21 @@ C {lab_pin.sym} 0 380 0 0 {name=l12 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 0 440 0 0 {name=l13 sig_type=std_logic lab=outn}
 T {5p, feedback pole near 32 MHz} 130 400 0 0 0.25 0.25 {}
 T {input shunt} 560 -220 0 0 0.5 0.5 {}
-C {sg13g2_pr/cap_cmim.sym} 620 -100 0 0 {name=CBB
+C {sg13g2_pr/cap_cmim.sym} 620 -100 0 0 {name=CBBP
 model=cap_cmim
 w=57.65u
 l=57.65u
-m=2
+m=6
 spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 0 {name=l14 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 620 -70 0 0 {name=l15 sig_type=std_logic lab=inn}
-T {two 5p units, a single cmim stops at 8p} 750 -110 0 0 0.25 0.25 {}
+C {lab_pin.sym} 620 -70 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 620 100 0 0 {name=CBBN
+model=cap_cmim
+w=57.65u
+l=57.65u
+m=6
+spiceprefix=X}
+C {lab_pin.sym} 620 70 0 0 {name=l16 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 620 130 0 0 {name=l17 sig_type=std_logic lab=vss}
+T {six 5p units to ground: low common-mode
+impedance at the LO, a single cmim stops at 8p} 750 -110 0 0 0.25 0.25 {}
