@@ -5,7 +5,7 @@ XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := mixer lo_buffer ota tia_network bias
 HOME_XSCHEM := $(HOME)/.xschem
 
-.PHONY: all cells setup test slice handoff layout clean
+.PHONY: all cells setup test slice handoff crossed layout clean
 
 all: cells
 
@@ -26,6 +26,15 @@ slice: all
 # and recorded in the design review
 handoff: all
 	signoff sim sweeps/handoff.toml handoff --corner typical
+
+# each block's shortest bench at the crossings of the specification's ranges, and the end-fire
+# figures at both ends of the LO range; outside CI, recorded in the design notes
+CROSSINGS := fast_hot_low,slow_hot_low,fast_cold_high,sf_cold,sf_hot,fs_cold,fs_hot,slow_fast_passives,fast_slow_passives
+crossed: all
+	signoff sim sweeps/crossed.toml stability startup power notch --corner $(CROSSINGS) --samples 0 \
+	  --out build/signoff/crossed_blocks
+	signoff sim sweeps/crossed.toml endfire400 endfire1g --corner typical,slow_cold,fast_hot --samples 0 \
+	  --out build/signoff/crossed_lo_range
 
 # measurement tests, then every configuration whole
 test: all

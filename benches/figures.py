@@ -64,6 +64,36 @@ def notch(folder, vddd):
     }
 
 
+def steer(folder, lo_hz, lags):
+    """Element 2's LO late by each lag: the peak state (element 2's tone 180 - lag ahead of
+    element 1's), then the null state (lag behind) after a flip at 1.25 us. Depth is peak
+    over null output, gain is the peak output over the available voltage, and S11 is port
+    1's in the peak state. With no lag the peak state is end-fire and the null broadside."""
+    rf_hz = lo_hz + 10e6
+    peak_window, null_window = (1.15e-6, 1.25e-6), (1.4e-6, 1.5e-6)
+    others = [lo_hz]
+    available = tone.dbm_to_available_peak(-40.0, SOURCE_OHMS)
+    runs = {"depth_db": [], "gain_db": [], "s11_db": []}
+    for lag in lags:
+        columns = tone.read_wrdata(os.path.join(folder, f"steer_{lag}.txt"),
+                                   ["time", *OUTPUTS, "v(rf1)", "i(visense1)"])
+        peak_out = iq_amplitude(columns, rf_hz - lo_hz, *peak_window, others)
+        null_out = iq_amplitude(columns, rf_hz - lo_hz, *null_window, others)
+        s11_db, impedance = reflection_db(columns, rf_hz, *peak_window, others)
+        run = {"depth_db": tone.db20(peak_out / null_out), "gain_db": tone.db20(peak_out / available),
+               "s11_db": s11_db}
+        for name, value in run.items():
+            print(f"lag_{lag}_{name} = {value:.4f}")
+            runs[name].append(value)
+        print(f"lag_{lag}_zin_re_ohm = {impedance.real:.2f}")
+        print(f"lag_{lag}_zin_im_ohm = {impedance.imag:.2f}")
+    return {"depth_db": min(runs["depth_db"]), "gain_db": min(runs["gain_db"]), "s11_db": max(runs["s11_db"])}
+
+
+def named(bench, figures):
+    return {f"{bench}.{name}": value for name, value in figures.items()}
+
+
 def slice_function(folder, vddd):
     lo_hz, tone_hz, blocker_hz = 500e6, 510e6, 505e6
     tone_dbm, blocker_dbm = -50.0, -30.0
@@ -81,7 +111,7 @@ def slice_function(folder, vddd):
 
 
 def ripple(folder, vddd):
-    lo_hz, ripple_hz = 500e6, 1e6
+    lo_hz, ripple_hz = 1e9, 1e6
     start, stop = 2.15e-6, 3.15e-6
     others = [lo_hz, CLOCK_HZ]
     columns = tone.read_wrdata(os.path.join(folder, "ripple.txt"), ["time", *OUTPUTS, "v(ready)"])
@@ -211,7 +241,11 @@ def handoff(folder, vddd):
     }
 
 
-BENCHES = {"handoff": handoff, "notch": notch, "slice": slice_function, "ripple": ripple, "power": power,
+BENCHES = {"steer": lambda folder, vddd: named("steer", steer(folder, 400e6, (45, 90))),
+           "steer500": lambda folder, vddd: named("steer500", steer(folder, 500e6, (45, 90))),
+           "endfire1g": lambda folder, vddd: named("endfire1g", steer(folder, 1e9, (0,))),
+           "endfire400": lambda folder, vddd: named("endfire400", steer(folder, 400e6, (0,))),
+           "handoff": handoff, "notch": notch, "slice": slice_function, "ripple": ripple, "power": power,
            "wakeup": wakeup, "tiastart": tiastart}
 
 

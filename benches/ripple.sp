@@ -1,4 +1,4 @@
-bosun-notch ripple bench: differential output for 20 mV of 1 MHz ripple on both supplies
+bosun-notch ripple bench: differential output for 20 mV of 1 MHz ripple on both supplies, 1 GHz LO
 .include build/xschem/mixer.spice
 .include build/xschem/lo_buffer.spice
 .include build/xschem/ota.spice
@@ -12,10 +12,12 @@ bosun-notch ripple bench: differential output for 20 mV of 1 MHz ripple on both 
 
 xfixture rf1 rf2 lo1_0 lo1_90 lo1_180 lo1_270 lo2_0 lo2_90 lo2_180 lo2_270
 + out_ip out_in out_qp out_qn bf_ip bf_in bf_qp bf_qn pd ota_en clk ready vdda vddd 0 slice_fixture
++ lo_freq=1e9
 xdut rf1 rf2 lo1_0 lo1_90 lo1_180 lo1_270 lo2_0 lo2_90 lo2_180 lo2_270
 + out_ip out_in out_qp out_qn bf_ip bf_in bf_qp bf_qn pd ota_en clk ready vdda vddd 0 slice
 
-* supplies with 20 mV peak at 1 MHz, in phase
+* supplies with 20 mV peak at 1 MHz, in phase; the LO at the top of its range, where ripple
+* over mismatch is largest
 vdda vdda 0 dc {vdd} sin({vdd} 20m 1e6 0 0 0)
 vddd vddd 0 dc {vddd} sin({vddd} 20m 1e6 0 0 0)
 

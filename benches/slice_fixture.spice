@@ -3,8 +3,7 @@
 
 .subckt slice_fixture rf1 rf2 lo1_0 lo1_90 lo1_180 lo1_270 lo2_0 lo2_90 lo2_180 lo2_270
 + out_ip out_in out_qp out_qn bf_ip bf_in bf_qp bf_qn pd ota_en clk ready vdda vddd vss
-+ lo_freq=500e6 lo_start=2u pd_release=50n ota_en_high=1 ota_en_switch=1
-.param lo_period={1/lo_freq} lo_width={lo_period/4-50p}
++ lo_freq=500e6 lo_start=2u lo2_lag=0 pd_release=50n ota_en_high=1 ota_en_switch=1
 
 * power-down release, sequencer clock 20 MHz
 vpd pd_src vss pwl(0 {vddd} {pd_release} {vddd} {pd_release+50p} 0)
@@ -15,23 +14,8 @@ rclk clk_src clk 50
 vota_en ota_en_src vss pwl(0 {ota_en_high*vddd} {ota_en_switch} {ota_en_high*vddd} {ota_en_switch+50p} {(1-ota_en_high)*vddd})
 rota_en ota_en_src ota_en 50
 
-* four 25% LO phases, the same for both elements
-vlo1_0 l1_0 vss pulse(0 {vddd} {lo_start} 50p 50p {lo_width} {lo_period})
-vlo1_90 l1_90 vss pulse(0 {vddd} {lo_start+lo_period/4} 50p 50p {lo_width} {lo_period})
-vlo1_180 l1_180 vss pulse(0 {vddd} {lo_start+lo_period/2} 50p 50p {lo_width} {lo_period})
-vlo1_270 l1_270 vss pulse(0 {vddd} {lo_start+3*lo_period/4} 50p 50p {lo_width} {lo_period})
-rlo1_0 l1_0 lo1_0 50
-rlo1_90 l1_90 lo1_90 50
-rlo1_180 l1_180 lo1_180 50
-rlo1_270 l1_270 lo1_270 50
-vlo2_0 l2_0 vss pulse(0 {vddd} {lo_start} 50p 50p {lo_width} {lo_period})
-vlo2_90 l2_90 vss pulse(0 {vddd} {lo_start+lo_period/4} 50p 50p {lo_width} {lo_period})
-vlo2_180 l2_180 vss pulse(0 {vddd} {lo_start+lo_period/2} 50p 50p {lo_width} {lo_period})
-vlo2_270 l2_270 vss pulse(0 {vddd} {lo_start+3*lo_period/4} 50p 50p {lo_width} {lo_period})
-rlo2_0 l2_0 lo2_0 50
-rlo2_90 l2_90 lo2_90 50
-rlo2_180 l2_180 lo2_180 50
-rlo2_270 l2_270 lo2_270 50
+xlo lo1_0 lo1_90 lo1_180 lo1_270 lo2_0 lo2_90 lo2_180 lo2_270 vss lo_fixture
++ lo_freq={lo_freq} lo_start={lo_start} lo2_lag={lo2_lag}
 
 * routing at the control pins; without it the 50 ohm sources and the gate capacitance alone
 * leave a time constant under a picosecond, on which ngspice stops with too small a time step
@@ -50,3 +34,26 @@ cbf_qp bf_qp vss 1p
 cbf_qn bf_qn vss 1p
 cready ready vss 10f
 .ends slice_fixture
+
+* four 25% LO phases per element through 50 ohm with 50 ps edges; element 2's LO is
+* late by lo2_lag degrees of the LO, which steers the notch
+.subckt lo_fixture lo1_0 lo1_90 lo1_180 lo1_270 lo2_0 lo2_90 lo2_180 lo2_270 vss
++ lo_freq=500e6 lo_start=2u lo2_lag=0
+.param lo_period={1/lo_freq} lo_width={lo_period/4-50p} lo2_start={lo_start+lo2_lag/360/lo_freq}
+vlo1_0 l1_0 vss pulse(0 {vddd} {lo_start} 50p 50p {lo_width} {lo_period})
+vlo1_90 l1_90 vss pulse(0 {vddd} {lo_start+lo_period/4} 50p 50p {lo_width} {lo_period})
+vlo1_180 l1_180 vss pulse(0 {vddd} {lo_start+lo_period/2} 50p 50p {lo_width} {lo_period})
+vlo1_270 l1_270 vss pulse(0 {vddd} {lo_start+3*lo_period/4} 50p 50p {lo_width} {lo_period})
+rlo1_0 l1_0 lo1_0 50
+rlo1_90 l1_90 lo1_90 50
+rlo1_180 l1_180 lo1_180 50
+rlo1_270 l1_270 lo1_270 50
+vlo2_0 l2_0 vss pulse(0 {vddd} {lo2_start} 50p 50p {lo_width} {lo_period})
+vlo2_90 l2_90 vss pulse(0 {vddd} {lo2_start+lo_period/4} 50p 50p {lo_width} {lo_period})
+vlo2_180 l2_180 vss pulse(0 {vddd} {lo2_start+lo_period/2} 50p 50p {lo_width} {lo_period})
+vlo2_270 l2_270 vss pulse(0 {vddd} {lo2_start+3*lo_period/4} 50p 50p {lo_width} {lo_period})
+rlo2_0 l2_0 lo2_0 50
+rlo2_90 l2_90 lo2_90 50
+rlo2_180 l2_180 lo2_180 50
+rlo2_270 l2_270 lo2_270 50
+.ends lo_fixture

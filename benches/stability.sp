@@ -1,4 +1,4 @@
-TIA loop stability, Tian probes at the OTA outputs
+TIA loop stability, one slice and two joined, Tian probes at the OTA outputs
 
 .include build/xschem/ota.spice
 .include build/xschem/tia_network.spice
@@ -35,6 +35,33 @@ cln outn 0 0.5p
 crp bfp 0 1p
 crn bfn 0 1p
 
+* the same TIA serving two joined slices: the idle slice's mixers, feedback network and
+* off OTA (bias on, OTA_EN low) on the shared nodes, with the BF routing of both
+xjota jbfp jbfn jodp jodn joutp joutn vcm ibias_q en hold vdda 0 ota
+xjnet jbfp jbfn joutp joutn 0 tia_network
+vjtp joutp jodp dc 0 ac {inj_v}
+vjtn joutn jodn dc 0 ac {inj_vn}
+ijtp 0 joutp dc 0 ac {inj_i}
+ijtn 0 joutn dc 0 ac {inj_in}
+xjmix1 jrf1 0 0 0 0 jbfp jbfq jbfn jbfqn 0 mixer
+xjmix2 jrf2 0 0 0 0 jbfn jbfqn jbfp jbfq 0 mixer
+rjrf1 jrf1 0 50
+rjrf2 jrf2 0 50
+cjlp joutp 0 0.5p
+cjln joutn 0 0.5p
+cjrp jbfp 0 2p
+cjrn jbfn 0 2p
+xidle jbfp jbfn idle_outp idle_outn idle_outp idle_outn vcm ibias_idle off off vdda 0 ota
+xidle_net jbfp jbfn idle_outp idle_outn 0 tia_network
+xidle_mix1 idle_rf1 0 0 0 0 jbfp idle_bfq jbfn idle_bfqn 0 mixer
+xidle_mix2 idle_rf2 0 0 0 0 jbfn idle_bfqn jbfp idle_bfq 0 mixer
+ridle_rf1 idle_rf1 0 50
+ridle_rf2 idle_rf2 0 50
+cidle_lp idle_outp 0 0.5p
+cidle_ln idle_outn 0 0.5p
+voff off 0 0
+ridle_bias ibias_idle 0 1meg
+
 .param inj_v=0 inj_i=0 pol=-1
 .param inj_vn={inj_v*pol} inj_in={inj_i*pol}
 
@@ -67,20 +94,22 @@ set cmi = $curplot
 * the circuit is symmetric, so the p side carries the half-circuit loop
 let tdm = -1/(1-1/(2*({$dmv}.i(vtp)*{$dmi}.v(outp)-{$dmv}.v(outp)*{$dmi}.i(vtp))+{$dmv}.v(outp)+{$dmi}.i(vtp)))
 let tcm = -1/(1-1/(2*({$cmv}.i(vtp)*{$cmi}.v(outp)-{$cmv}.v(outp)*{$cmi}.i(vtp))+{$cmv}.v(outp)+{$cmi}.i(vtp)))
-let loops = 2
+let tjdm = -1/(1-1/(2*({$dmv}.i(vjtp)*{$dmi}.v(joutp)-{$dmv}.v(joutp)*{$dmi}.i(vjtp))+{$dmv}.v(joutp)+{$dmi}.i(vjtp)))
+let tjcm = -1/(1-1/(2*({$cmv}.i(vjtp)*{$cmi}.v(joutp)-{$cmv}.v(joutp)*{$cmi}.i(vjtp))+{$cmv}.v(joutp)+{$cmi}.i(vjtp)))
+let loops = 4
 
 * a failed operating point turns silently into a transient one and can land in a latched state
 let cm_error = abs(({$opp}.v(outp)+{$opp}.v(outn))/2-{$opp}.v(vcm))
+let jcm_error = abs(({$opp}.v(joutp)+{$opp}.v(joutn))/2-{$opp}.v(vcm))
 let op_good = 0
-if cm_error lt 0.02
+if cm_error lt 0.02 and jcm_error lt 0.02
   let op_good = 1
 else
-  echo "error: output common mode is $&cm_error V away from vcm at the operating point"
+  echo "error: output common mode is $&cm_error V (single) and $&jcm_error V (joined) away from vcm at the operating point"
 end
-let dm_margin = 0
-let cm_margin = 0
-let dm_found = 0
-let cm_found = 0
+let margin = vector(4)
+let found = vector(4)
+let found = found * 0
 
 * worst margin over every unity-gain crossing
 let which = 0
@@ -88,9 +117,18 @@ while which lt loops
   if which eq 0
     let mag = db(tdm)
     let ph = 180/pi*cph(tdm)
-  else
+  end
+  if which eq 1
     let mag = db(tcm)
     let ph = 180/pi*cph(tcm)
+  end
+  if which eq 2
+    let mag = db(tjdm)
+    let ph = 180/pi*cph(tjdm)
+  end
+  if which eq 3
+    let mag = db(tjcm)
+    let ph = 180/pi*cph(tjcm)
   end
   let n = length(mag)
   let worst = 1000
@@ -111,27 +149,27 @@ while which lt loops
   end
   * a loop that starts with positive feedback or never crosses has no margin
   if count gt 0 and mag[0] gt 0 and lowph lt 20
-    if which eq 0
-      let dm_margin = worst
-      let dm_found = 1
-    else
-      let cm_margin = worst
-      let cm_found = 1
-    end
+    let margin[which] = worst
+    let found[which] = 1
   end
   let which = which + 1
 end
 
+* single slice first, then two joined; both are held to the same rows
 if op_good eq 1
-  if dm_found eq 1
-    echo "dm_margin_deg = $&dm_margin"
-  else
-    echo "error: differential loop gain has no valid crossing"
-  end
-  if cm_found eq 1
-    echo "cm_margin_deg = $&cm_margin"
-  else
-    echo "error: common-mode loop gain has no valid crossing"
+  let which = 0
+  while which lt loops
+    let value = margin[which]
+    if found[which] eq 1
+      if which eq 0 or which eq 2
+        echo "dm_margin_deg = $&value"
+      else
+        echo "cm_margin_deg = $&value"
+      end
+    else
+      echo "error: loop $&which has no valid unity-gain crossing"
+    end
+    let which = which + 1
   end
 end
 * run time for the CPU table

@@ -18,11 +18,11 @@ vdda vdda 0 pwl(0 {vdd*(1-ramp)} {ramp_time} {vdd})
 vddd vddd 0 pwl(0 {vddd*(1-ramp)} {ramp_time} {vddd})
 ven enable_source 0 pwl(0 0 {enable_low} 0 {enable_high} {vddd})
 ren enable_source enable 50
-von on 0 {vddd}
 
-* LO static, element ports terminated, OTAs on with the hold open
+* LO static, element ports terminated; the OTAs turn on with the bias, as the sequencer turns
+* them on with bias_en when OTA_EN is high, and the hold stays open
 xs rf1 rf2 0 0 0 0 0 0 0 0 out_ip out_in out_qp out_qn bf_ip bf_in bf_qp bf_qn
-+ enable on 0 vdda vddd 0 slice_analog
++ enable enable 0 vdda vddd 0 slice_analog
 rrf1 rf1 0 50
 rrf2 rf2 0 50
 cout_ip out_ip 0 0.5p

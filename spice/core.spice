@@ -15,7 +15,4 @@ xota_i bf_ip bf_in out_ip out_in out_ip out_in vcm ibias_i ota_on hold vdda vss 
 xnet_i bf_ip bf_in out_ip out_in vss tia_network
 xota_q bf_qp bf_qn out_qp out_qn out_qp out_qn vcm ibias_q ota_on hold vdda vss ota
 xnet_q bf_qp bf_qn out_qp out_qn vss tia_network
-
-* estimated wiring until the core is drawn
-xwires bf_ip bf_in bf_qp bf_qn out_ip out_in out_qp out_qn rf1 rf2 vss core_wires
 .ends core

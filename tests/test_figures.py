@@ -227,3 +227,54 @@ def test_handoff_late_ready_fails(tmp_path):
     handoff_file(tmp_path / "handoff.txt", 0.02, 0.02, 0.02, ready_b=6.8e-6)
     with pytest.raises(tone.MeasurementError):
         figures.handoff(str(tmp_path), VDDD)
+
+
+def steer_file(path, lo_hz, peak, null, impedance):
+    rf_hz = lo_hz + 10e6
+    time = np.linspace(1.14e-6, 1.5e-6, 72001)
+    amplitude = np.where(time < 1.25e-6, peak, null)
+    current = 1e-4 * np.cos(2 * math.pi * rf_hz * time - 0.7)
+    voltage = np.real(impedance * 1e-4 * np.exp(1j * (2 * math.pi * rf_hz * time - 0.7)))
+    phase = 2 * math.pi * 10e6 * time
+    columns = {"time": time,
+               "v(out_ip)": 0.3 + amplitude / 2 * np.cos(phase), "v(out_in)": 0.3 - amplitude / 2 * np.cos(phase),
+               "v(out_qp)": 0.3 + amplitude / 2 * np.sin(phase), "v(out_qn)": 0.3 - amplitude / 2 * np.sin(phase),
+               "v(rf1)": voltage, "i(visense1)": current}
+    write(path, columns)
+
+
+def s11_db(impedance):
+    return 20 * math.log10(abs((impedance - 50) / (impedance + 50)))
+
+
+@pytest.mark.parametrize("lo_hz", [400e6, 1e9])
+def test_steer_figures(tmp_path, lo_hz):
+    available = tone.dbm_to_available_peak(-40)
+    steer_file(tmp_path / "steer_0.txt", lo_hz, 20 * available, 0.5 * available, 40 + 10j)
+    result = figures.steer(str(tmp_path), lo_hz, (0,))
+    assert result["gain_db"] == pytest.approx(20 * math.log10(20), abs=0.01)
+    assert result["depth_db"] == pytest.approx(20 * math.log10(40), abs=0.01)
+    assert result["s11_db"] == pytest.approx(s11_db(40 + 10j), abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [((10.0, 80 + 5j), (30.0, 45 + 2j)), ((30.0, 45 + 2j), (10.0, 80 + 5j))])
+def test_steer_takes_the_worst_lag(tmp_path, first, second):
+    available = tone.dbm_to_available_peak(-40)
+    for lag, (depth, impedance) in zip((45, 90), (first, second)):
+        steer_file(tmp_path / f"steer_{lag}.txt", 400e6, 10 * available, 10 * available / depth, impedance)
+    result = figures.steer(str(tmp_path), 400e6, (45, 90))
+    assert result["depth_db"] == pytest.approx(20, abs=0.01)
+    assert result["s11_db"] == pytest.approx(s11_db(80 + 5j), abs=0.05)
+
+
+def test_steer_depth_sign(tmp_path):
+    available = tone.dbm_to_available_peak(-40)
+    steer_file(tmp_path / "steer_0.txt", 500e6, 0.5 * available, 20 * available, 50)
+    assert figures.steer(str(tmp_path), 500e6, (0,))["depth_db"] == pytest.approx(-20 * math.log10(40), abs=0.01)
+
+
+def test_steer_missing_lag_fails(tmp_path):
+    available = tone.dbm_to_available_peak(-40)
+    steer_file(tmp_path / "steer_45.txt", 400e6, 10 * available, available, 50)
+    with pytest.raises(tone.MeasurementError):
+        figures.steer(str(tmp_path), 400e6, (45, 90))

@@ -392,3 +392,55 @@ spiceprefix=X}
 C {lab_pin.sym} 2400 210 2 0 {name=l89 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2400 270 2 0 {name=l90 sig_type=std_logic lab=vss}
 T {four 5 pF plates, about 20 pF} 2340 285 0 0 0.25 0.25 {}
+T {defined levels when off} 2900 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -300 0 0 {name=Mpd_core
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.102p
+ad=0.102p
+ps=1.28u
+pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3020 -330 0 1 {name=lx1 sig_type=std_logic lab=core_drain}
+C {lab_pin.sym} 2980 -300 0 0 {name=lx2 sig_type=std_logic lab=disable}
+C {lab_pin.sym} 3020 -270 0 1 {name=lx3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 -300 0 1 {name=lx4 sig_type=std_logic lab=vss}
+T {defined level when off} 3130 -310 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -130 0 0 {name=Mpd_i
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.102p
+ad=0.102p
+ps=1.28u
+pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3020 -160 0 1 {name=lx5 sig_type=std_logic lab=drain_i}
+C {lab_pin.sym} 2980 -130 0 0 {name=lx6 sig_type=std_logic lab=disable}
+C {lab_pin.sym} 3020 -100 0 1 {name=lx7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 -130 0 1 {name=lx8 sig_type=std_logic lab=vss}
+T {defined level when off} 3130 -140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 40 0 0 {name=Mpd_q
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.102p
+ad=0.102p
+ps=1.28u
+pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3020 10 0 1 {name=lx9 sig_type=std_logic lab=drain_q}
+C {lab_pin.sym} 2980 40 0 0 {name=lx10 sig_type=std_logic lab=disable}
+C {lab_pin.sym} 3020 70 0 1 {name=lx11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 40 0 1 {name=lx12 sig_type=std_logic lab=vss}
+T {defined level when off} 3130 30 0 0 0.25 0.25 {}

@@ -1015,3 +1015,90 @@ C {lab_pin.sym} 3700 1090 0 0 {name=l236 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 3740 1120 0 1 {name=l237 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3740 1090 0 1 {name=l238 sig_type=std_logic lab=vss}
 T {minimum switch} 3850 1080 0 0 0.25 0.25 {}
+T {defined levels when off} 4600 -220 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -100 0 0 {name=MPDT
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4720 -130 0 1 {name=lx1 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 4680 -100 0 0 {name=lx2 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4720 -70 0 1 {name=lx3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 -100 0 1 {name=lx4 sig_type=std_logic lab=vss}
+T {tail to ground when off} 4830 -110 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 70 0 0 {name=MPDCT
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4720 40 0 1 {name=lx5 sig_type=std_logic lab=ctail}
+C {lab_pin.sym} 4680 70 0 0 {name=lx6 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4720 100 0 1 {name=lx7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 70 0 1 {name=lx8 sig_type=std_logic lab=vss}
+T {cmfb tail to ground when off} 4830 60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 240 0 0 {name=MPDI
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4720 210 0 1 {name=lx9 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 4680 240 0 0 {name=lx10 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4720 270 0 1 {name=lx11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 240 0 1 {name=lx12 sig_type=std_logic lab=vss}
+T {bias line to ground when off} 4830 230 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 410 0 0 {name=MPDOP
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.051p
+ad=0.051p
+ps=0.98u
+pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4720 380 0 1 {name=lx13 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 4680 410 0 0 {name=lx14 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4720 440 0 1 {name=lx15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 410 0 1 {name=lx16 sig_type=std_logic lab=vss}
+T {about 0.5 uA at 0.3 V, so an idle
+slice barely loads the shared BF nodes} 4830 400 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 580 0 0 {name=MPDON
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.051p
+ad=0.051p
+ps=0.98u
+pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4720 550 0 1 {name=lx17 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 4680 580 0 0 {name=lx18 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4720 610 0 1 {name=lx19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 580 0 1 {name=lx20 sig_type=std_logic lab=vss}
+T {as MPDOP} 4830 570 0 0 0.25 0.25 {}

@@ -1,0 +1,7 @@
+bosun-notch steer bench: steered notch depth and s11 at 400 MHz LO, element 2 late by 45 and 90 degrees
+.param lo_freq=400e6
+.control
+set lags = ( 45 90 )
+.endc
+.include $ROOT/benches/steer.spice
+.end
