@@ -60,11 +60,14 @@ clean:
 LAYOUT_BLOCKS := mixer ota tia_network
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
+layout: build/layout/core.gds $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -rd output=$@ -r $<
+
+# the core draws its blocks itself, from their scripts
+build/layout/core.gds: $(LAYOUT_BLOCKS:%=layout/%.py)
 
 # sequencer
 SEQUENCER_RTL := rtl/sequencer.sv

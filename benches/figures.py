@@ -132,6 +132,48 @@ def power(folder, vddd):
     return {"power.total_mw": 1e3 * tone.mean(time, total, start, stop, [lo_hz, CLOCK_HZ])}
 
 
+NOISE_GROUPS = [("source", "onoise_rsrc"), ("switch", "onoise_rsw"), ("feedback", ".xnet_"),
+                ("ota", ".xota_"), ("bias", ".xbias.")]
+
+
+def noise_parts(path):
+    """Output noise densities of an ngspice 'print all' of the noise1 plot, one entry per device.
+    A name that extends another by '_' or ' ' is a part of that device's total and is left out."""
+    if not os.path.isfile(path):
+        raise tone.MeasurementError(f"{path}: no such file")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip():
+                continue
+            name, equals, value = line.rpartition("=")
+            if not equals:
+                raise tone.MeasurementError(f"{path}:{number}: no '=' in {line.strip()[:60]}")
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise tone.MeasurementError(f"{path}:{number}: not a number: {value.strip()[:40]}")
+    if "onoise_spectrum" not in values:
+        raise tone.MeasurementError(f"{path}: no onoise_spectrum")
+    names = sorted(name for name in values if name.startswith("onoise_") and name != "onoise_spectrum")
+    totals = [name for index, name in enumerate(names)
+              if not any(name.startswith(other) and name[len(other)] in "_ " for other in names[:index])]
+    return values["onoise_spectrum"], {name: values[name] for name in totals}
+
+
+def noise(folder, vddd):
+    """Shares of the output noise power by group, which must add up to the total."""
+    total, parts = noise_parts(os.path.join(folder, "noise_parts.txt"))
+    power = {group: 0.0 for group, _ in NOISE_GROUPS}
+    power["other"] = 0.0
+    for name, density in parts.items():
+        group = next((group for group, key in NOISE_GROUPS if key in name), "other")
+        power[group] += density ** 2
+    if abs(sum(power.values()) / total ** 2 - 1) > 0.01:
+        raise tone.MeasurementError(f"device noise adds up to {sum(power.values()):.4g}, total {total ** 2:.4g} V^2/Hz")
+    return {f"noise.{group}_pct": 100 * value / total ** 2 for group, value in power.items()}
+
+
 def rising_edge(time, values, level, after=0.0):
     above = (values >= level) & (time >= after)
     below = (values < level) & (time >= after)
@@ -245,6 +287,7 @@ BENCHES = {"steer": lambda folder, vddd: named("steer", steer(folder, 400e6, (45
            "steer500": lambda folder, vddd: named("steer500", steer(folder, 500e6, (45, 90))),
            "endfire1g": lambda folder, vddd: named("endfire1g", steer(folder, 1e9, (0,))),
            "endfire400": lambda folder, vddd: named("endfire400", steer(folder, 400e6, (0,))),
+           "noise": noise,
            "handoff": handoff, "notch": notch, "slice": slice_function, "ripple": ripple, "power": power,
            "wakeup": wakeup, "tiastart": tiastart}
 

@@ -57,7 +57,8 @@ cbf_qn bf_qn 0 1p
 .control
 run
 setplot noise1
-display
+* each device's output noise, for the breakdown by contribution that the post script prints
+print all > noise_parts.txt
 let total = onoise_spectrum^2
 let sources = onoise_rsrc1_ip^2 + onoise_rsrc1_in^2 + onoise_rsrc2_ip^2 + onoise_rsrc2_in^2
 let nf_db = 10*log10(total/sources)

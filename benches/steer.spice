@@ -2,7 +2,9 @@
 * element 2's LO is late by lag degrees; element 2's tone is first at the peak phase
 * (180 - lag ahead of element 1) and then, after a flip on its zero crossing, at the
 * null phase (lag behind). The controls stand in for the sequencer: bias and OTAs on
-* at 20 ns under the hold, which opens 12 clocks later.
+* at 20 ns under the hold, which opens 12 clocks later. The fixture's READY load goes to
+* ground, because a node left floating fails the operating point, and the transient
+* fallback then drops the initial charge of the coupling capacitors.
 .include build/xschem/mixer.spice
 .include build/xschem/lo_buffer.spice
 .include build/xschem/ota.spice
@@ -18,7 +20,7 @@
 .param flip_time={rf_start+(floor(2*(1.25u-rf_start)*rf_freq)/2+lag/360)/rf_freq}
 
 xfixture rf1 rf2 lo1_0 lo1_90 lo1_180 lo1_270 lo2_0 lo2_90 lo2_180 lo2_270
-+ out_ip out_in out_qp out_qn bf_ip bf_in bf_qp bf_qn pd ota_en clk ready vdda vddd 0 slice_fixture
++ out_ip out_in out_qp out_qn bf_ip bf_in bf_qp bf_qn pd ota_en clk 0 vdda vddd 0 slice_fixture
 + lo_freq={lo_freq} lo_start={lo_start} lo2_lag={lag}
 xdut rf1 rf2 lo1_0 lo1_90 lo1_180 lo1_270 lo2_0 lo2_90 lo2_180 lo2_270
 + out_ip out_in out_qp out_qn bf_ip bf_in bf_qp bf_qn bias_en ota_on hold vdda vddd 0 slice_analog

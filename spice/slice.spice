@@ -22,7 +22,4 @@ xcore rf1 rf2 g1_0 g1_90 g1_180 g1_270 g2_0 g2_90 g2_180 g2_270
 + vcm ibias_i ibias_q ota_on hold vdda vss core
 
 xwires g1_0 g1_90 g1_180 g1_270 g2_0 g2_90 g2_180 g2_270 ibias_i ibias_q vcm vss slice_wires
-
-* estimated wiring of the core until it is drawn
-xcore_wires bf_ip bf_in bf_qp bf_qn out_ip out_in out_qp out_qn rf1 rf2 vss core_wires
 .ends slice_analog

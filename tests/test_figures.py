@@ -278,3 +278,44 @@ def test_steer_missing_lag_fails(tmp_path):
     steer_file(tmp_path / "steer_45.txt", 400e6, 10 * available, available, 50)
     with pytest.raises(tone.MeasurementError):
         figures.steer(str(tmp_path), 400e6, (45, 90))
+
+
+def noise_parts_file(path, densities, extra=""):
+    total = math.sqrt(sum(value ** 2 for value in densities.values()))
+    with open(path, "w") as handle:
+        handle.write(f"frequency = 1.0e+07\nonoise_spectrum = {total:.10e}\n")
+        for name, value in densities.items():
+            handle.write(f"{name} = {value:.10e}\n")
+            handle.write(f"{name}_flicker = {value / 3:.10e}\n")
+            handle.write(f"{name}_body thermal noise = {value / 2:.10e}\n")
+        handle.write(extra)
+
+
+@pytest.mark.parametrize("ota, source", [(3e-9, 1e-9), (1e-9, 3e-9)])
+def test_noise_shares(tmp_path, ota, source):
+    densities = {"onoise_rsrc1_ip": source, "onoise_rsw1_ip": 1e-9,
+                 "onoise_n.xs.xcore.xota_i.xm1a.nsg13_lv_pmos": ota,
+                 "onoise_n.xs.xcore.xnet_i.xrf1.nr1": 1e-9}
+    noise_parts_file(tmp_path / "noise_parts.txt", densities)
+    result = figures.noise(str(tmp_path), VDDD)
+    total = ota ** 2 + source ** 2 + 2e-18
+    assert result["noise.ota_pct"] == pytest.approx(100 * ota ** 2 / total, rel=1e-6)
+    assert result["noise.source_pct"] == pytest.approx(100 * source ** 2 / total, rel=1e-6)
+    assert result["noise.switch_pct"] == pytest.approx(100e-18 / total, rel=1e-6)
+    assert result["noise.feedback_pct"] == pytest.approx(100e-18 / total, rel=1e-6)
+    assert result["noise.other_pct"] == 0
+
+
+def test_noise_parts_must_add_up(tmp_path):
+    noise_parts_file(tmp_path / "noise_parts.txt", {"onoise_rsrc1_ip": 1e-9},
+                     extra="onoise_rsw1_ip = 2.0e-9\n")
+    with pytest.raises(tone.MeasurementError):
+        figures.noise(str(tmp_path), VDDD)
+
+
+def test_noise_garbled_or_missing_fails(tmp_path):
+    with pytest.raises(tone.MeasurementError):
+        figures.noise(str(tmp_path), VDDD)
+    noise_parts_file(tmp_path / "noise_parts.txt", {"onoise_rsrc1_ip": 1e-9}, extra="onoise_rsw1_ip = nan-ish\n")
+    with pytest.raises(tone.MeasurementError):
+        figures.noise(str(tmp_path), VDDD)
