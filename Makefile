@@ -5,9 +5,9 @@ XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := mixer lo_buffer ota tia_network bias
 HOME_XSCHEM := $(HOME)/.xschem
 
-.PHONY: all cells setup test slice handoff crossed layout clean
+.PHONY: all cells setup test slice handoff crossed layout layout-picture extracted clean
 
-all: cells
+all: cells extracted
 
 # packages that the build and the measurements use; the EDA tools and the kit come with the machine
 setup:
@@ -35,6 +35,7 @@ crossed: all
 	  --out build/signoff/crossed_blocks
 	signoff sim sweeps/crossed.toml endfire400 endfire1g --corner typical,slow_cold,fast_hot --samples 0 \
 	  --out build/signoff/crossed_lo_range
+	signoff sim sweeps/crossed.toml steer --corner typical --out build/signoff/crossed_steer_samples
 
 # measurement tests, then every configuration whole
 test: all
@@ -68,6 +69,19 @@ build/layout/%.gds: layout/%.py
 
 # the core draws its blocks itself, from their scripts
 build/layout/core.gds: $(LAYOUT_BLOCKS:%=layout/%.py)
+
+# the layout picture of the datasheet, committed with this rule as its generator
+layout-picture: build/layout/core.gds tools/layout_png.py
+	$(KLAYOUT) -rd gds=build/layout/core.gds -rd png=doc/core_layout.png -r tools/layout_png.py
+
+# Magic's extraction of the core with its fingers merged into the schematic's transistors, which
+# the slice benches simulate; finger by finger it runs four to five times slower
+extracted: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/layout/core.gds tools/merge_fingers.py spice/core_cells.spice \
+  spice/core.spice $(LAYOUT_BLOCKS:%=build/xschem/%.spice)
+	signoff extract signoff/core.toml core
+	python3 tools/merge_fingers.py build/extracted/core.spice spice/core_cells.spice core $@
 
 # sequencer
 SEQUENCER_RTL := rtl/sequencer.sv

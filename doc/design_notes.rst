@@ -124,32 +124,137 @@ Supply ripple over mismatch
 ---------------------------
 
 The nominal ripple bench reads below 1 nV at every corner, because a nominal slice is exactly
-symmetric. Over five fixed-seed mismatch samples at typical it reads 16 to 451 uV, and four of
-the five samples exceed the 200 uV limit. The row is open in the pending list.
+symmetric. Over five fixed-seed mismatch samples the first cut read 16 to 451 uV at 500 MHz,
+and with the LO at 1 GHz, where ripple is worst, 91 to 686 uV (``signoff sim
+signoff/bosun_notch.toml ripple --corner typical``, schematic core with the new BF capacitance).
+Ripple on VDDA alone gave 13 uV and ripple on VDDD alone nearly all of it, so the path runs
+through the LO.
 
-Runs of the worst sample with ripple on one supply at a time give 13 uV from VDDA alone and 439
-uV (I) from VDDD alone, and 1.7 uV with the LO static, so the path runs through the LO. With the
-LO running the switches connect the four BF nodes of each element through the RF node, which
-presents about 160 ohm across the TIA inputs at DC, so the OTA offset appears at the output
-multiplied by about 13 (3 to 4.5 mV in this sample against 0.25 to 0.7 mV with the LO static),
-and the 20 mV ripple on VDDD moves the switch resistance, and with it this gain, by about 5%.
-That path accounts for at most about 0.2 mV of the 0.44 mV, so at least half comes another way,
-most likely a current injected at the BF nodes in proportion to the gate swing (channel charge
-and feedthrough of the switches) or edge timing of the VDDD-powered LO chains that differs from
-phase to phase. Three runs would separate the paths: the same seed with the OTAs nominal, the LO
-at 400 MHz against 1 GHz (an injected current scales with the LO frequency), and the ratio of I
-to Q ripple against the ratio of their offsets. The plan's budget took 1% of switch resistance
-and neither path.
+The paths were separated on sample 2 at 1 GHz (333 uV on I and 682 uV on Q, output offsets of
+0.9 and 2.7 mV) by copies of its run in which chosen devices draw no mismatch:
 
-First attempt: each switch drawn as four instances of 8 um, so that the kit's per-instance
-length error averages. The VDDD-only run of the same seed read 444 uV (I) and 186 uV (Q), no
-clear gain; the draw of every later device moves with the added instances, so one seed does not
-separate the change from the sample, and the change does not address the offset path. The
-separating runs above come before a second attempt.
+.. list-table::
+   :header-rows: 1
+
+   * - devices without mismatch
+     - ripple, I / Q
+     - output offset, I / Q
+   * - none (the sample as drawn)
+     - 333 / 682 uV
+     - 0.88 / -2.70 mV
+   * - switches and LO buffers
+     - 1.1 / 0.9 uV
+     - -0.04 / 0.02 mV
+   * - both OTAs
+     - 62 / 105 uV
+     - -0.33 / 0.43 mV
+   * - the CMFB amplifiers and sense resistors of both OTAs
+     - 62 / 106 uV
+     - -0.33 / 0.46 mV
+   * - none, LO at 400 MHz
+     - 35 / 64 uV
+     - -0.21 / 0.23 mV
+
+Neither the OTAs' mismatch nor the LO path's alone gives much, and the CMFB accounts for all of
+the OTAs' share, so the cause is a product. The CMFB offsets leave the I and the Q pair at
+common modes a few millivolts apart. Where two adjacent LO phases overlap, the switches of an I
+and a Q node conduct at once and a common-mode current flows between the pairs. Mismatch of the
+switches and of the LO chains splits that current unequally between the two sides of a pair, and
+VDDD moves the edges and with them the overlap. The overlap is a fixed time, so its share of the
+period, and the ripple, grow steeply with the LO frequency. At 1 GHz and typical the gate pulses
+were above 0.75 V (where a switch at 0.3 V conducts) for 247 of every 250 ps, so adjacent phases
+were less than 3 ps apart.
+
+The fix is at the LO buffers. The NMOS of each chain's third stage is now 3 um instead of 5 um,
+so each rising edge at the gate comes about 20 ps late and each falling edge does not. The gap
+between adjacent phases at 0.75 V is then 21 ps at fast_hot, 26 ps at typical and 43 ps at
+slow_cold (LO buffer and mixer alone at 1 GHz). Sample 2 at 1 GHz then reads 21 uV (I) and 26 uV
+(Q), with output offsets under 0.06 mV. The same run with a 2.5 um stage read 17 and 2 uV; 3 um
+was kept because the wider gap lowers the conversion gain and raises S11 at 1 GHz and slow_cold.
+
+The first attempt, recorded before the paths were known, drew each switch as four instances of
+8 um; it changed the worst sample from 439 to 444 uV on I, no gain.
 
 Operating point of the startup bench
 ------------------------------------
 
-The sign-off notes that the startup bench's operating point converged only through ngspice's
-transient fallback. The enable step starts from that point, with the bias block off; the cause
-has not been looked into yet, and the bench's figures are taken after the enable rises.
+At slow_cold the startup bench's operating point failed dynamic gmin, true gmin and source
+stepping, and converged only through ngspice's transient fallback. The bench held both OTAs
+enabled while the bias block was off, a state the sequencer never makes, because ota_on rises
+with bias_en. In that state the OTA's bias line, tail and outputs have no current and are set by
+leakage alone. The bench now drives ota_on from the same enable as the bias, and the operating
+point converges directly at every corner.
+
+Power-down also left nodes to leakage, and these now have a defined level. With en low the OTA
+pulls its tail, the CMFB tail and its bias line to ground through minimum switches, and each
+output through a weak NMOS (W 0.15 um, L 10 um, about 0.5 uA at 0.3 V), which an idle slice of a
+joined group puts on the shared BF nodes through its feedback resistors. The bias block pulls the
+nodes between its enable switches and its mirrors to ground. An operating point of the power-down
+state at slow_cold, before this change, read the OTA tail at 40 mV and the outputs at 4 mV, all
+set by leakage.
+
+Capacitance at the BF nodes
+---------------------------
+
+With element 2's LO late by 90 degrees the elements couple through the common mode of each pair,
+into which each mixer drives half its RF current. The first cut placed 10 pF across each pair,
+which leaves the common mode at about 300 ohm at the LO. The network now places six 5 pF cmim
+units from each BF node to ground (30 pF a node, the same differential load as 15 pF across the
+pair). Six units were chosen against the lowest LO, 400 MHz, where the capacitance's impedance is
+highest. The steer bench on the schematic reads, for 45 and 90 degrees of lag:
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO, corner
+     - depth, 45 / 90 degrees
+     - S11 of the peak state
+   * - 400 MHz, typical
+     - 29.6 / 23.7 dB
+     - -26.9 / -26.0 dB
+   * - 400 MHz, slow_cold
+     - 32.2 / 26.8 dB
+     - -20.4 / -19.8 dB
+   * - 400 MHz, fast_hot
+     - 31.3 / 25.3 dB
+     - -27.5 / -23.3 dB
+   * - 500 MHz, typical
+     - 31.4 / 25.5 dB
+     - -26.8 / -26.2 dB
+
+The same case with the first cut's network, 90 degrees at 500 MHz and typical, read 10.8 dB
+(design review R10). Each figure is from ``signoff sim signoff/bosun_notch.toml steer`` (or
+steer500) at the corner named, with the schematic core.
+
+The capacitance barely moves the TIA loops. The stability bench reads a differential margin of
+69.8 degrees at typical for one slice, and 59.6 degrees when the same TIA serves two joined
+slices (53.9 degrees at slow_cold), against 69.5 degrees for one slice with the first cut's
+network. The noise estimate at typical moves from 8.72 to 8.89 dB (noise bench, schematic, with
+the first cut's network substituted in a copy of the run for the first figure).
+
+Floating node in the steering bench
+-----------------------------------
+
+The first steering runs read 16.9 dB of end-fire gain at fast_hot, 7 dB below the notch bench,
+with the port at 88 - j21 ohm. The bench left the fixture's READY load floating, the operating
+point failed on it, and ngspice's transient fallback dropped the initial charge of the coupling
+capacitors, so they were still charging through the windows. The READY load now goes to ground,
+and the same run reads 23.8 dB and 51.6 + j3.2 ohm.
+
+End-fire match at 1 GHz
+-----------------------
+
+The design review read end-fire S11 at 1 GHz at slow_cold as -8.6 dB (port at 108 + j10 ohm)
+with the first cut's network. With capacitance from each BF node to ground the endfire1g bench
+reads -17.6 dB there (61.6 + j9.2 ohm), so the baseband impedance at the harmonics of the LO
+set that high real part, not the switch drive. The project row endfire_s11_1g holds it at every
+corner.
+
+Noise by contribution
+---------------------
+
+The noise bench breaks the output noise at 10 MHz into its sources. At typical on the schematic
+the OTAs give 72.3% of the output noise power, the source resistances 12.9%, the switch
+resistances 10.3% and the feedback resistors 4.5%, for an estimated 8.89 dB. With the first
+cut's network the shares were 71.2, 13.4, 10.7 and 4.7% (8.72 dB). The stretch row of 6 dB would
+need the OTA's input-referred noise roughly halved, which the input pair's current sets.

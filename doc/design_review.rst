@@ -144,3 +144,81 @@ Icarus runs, independently of their design. No ngspice run was part of that revi
      - moderate
      - The design notes now say so and name the runs that separate the paths.
      - ripple row open in the pending list
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed after it worked at every corner on the schematic, from its netlists,
+its waveforms and runs made outside CI, and the resulting changes to the plan were read by a
+reviewer who had no part in them. The results column names the run that gives each figure.
+Figures from the steer, endfire1g, coreac and ripple benches after the fixes come from
+the extracted core, with its transistor fingers merged, unless marked schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run, and result
+   * - R10
+     - The notch does not survive an offset between the elements' LOs. With element 2's LO
+       90 degrees late at 500 MHz the depth is 10.8 dB and the peak state's S11 -8.9 dB at
+       typical, because each mixer drives half its RF current into the common mode of a pair
+       and 10 pF across the pair leaves that common mode at about 300 ohm.
+     - serious
+     - Six 5 pF cmim units from each BF node to ground (30 pF a node) in place of the
+       capacitance across the pair, sized at 400 MHz against noise, area and the stability of
+       two joined slices.
+     - steer bench (rows steered_depth, steered_s11, 400 MHz, every corner) and steer500 bench
+       (typical). The failing case, run from a copy of the steer500 deck with the first cut's
+       network: 10.8 dB and -8.9 dB at 90 degrees, 14.6 dB at 45 degrees. After the fix on the
+       schematic: 23.7 to 26.8 dB at 400 MHz over the three corners, 25.5 dB at 500 MHz and
+       typical (design notes, capacitance at the BF nodes). Mismatch samples at typical: see
+       the design notes.
+   * - R11
+     - Supply ripple over mismatch was open, and did not follow the output offset alone; it
+       grows with the LO frequency.
+     - serious
+     - The ripple bench runs at 1 GHz. Runs of one sample with chosen devices drawn without
+       mismatch showed a product of the CMFB offsets (which set the I and Q pairs at different
+       common modes) and the overlap of adjacent LO phases at the switch gates, split by switch
+       and LO mismatch and moved by VDDD. The LO buffers now hold a gap of 21 to 43 ps between
+       adjacent phases at 1 GHz. No new block, so the architecture is unchanged.
+     - ripple bench, rows supply_ripple and supply_ripple_mismatch; sample 2 at 1 GHz and
+       typical from 333 / 682 uV to 21 / 26 uV (schematic). The five samples after the fix: see
+       the design notes and the results table.
+   * - R12
+     - End-fire S11 at 1 GHz and slow_cold read -8.6 dB (108 + j10 ohm).
+     - moderate
+     - The capacitance of R10 from each BF node to ground brought it to -17.6 dB (61.6 + j9.2
+       ohm), so the real part came from the baseband impedance at the LO's harmonics. Kept as
+       project row endfire_s11_1g at every corner.
+     - endfire1g bench, row endfire_s11_1g
+   * - R13
+     - The startup bench's operating point converged only through the transient fallback.
+     - moderate
+     - The bench had the OTAs enabled with the bias off, a state that the sequencer never
+       makes; ota_on now follows the enable. In power-down the OTA's tail, CMFB tail, bias line
+       and outputs, and the nodes between the bias block's enable switches and mirrors, now have
+       a path to ground.
+     - startup bench; the operating point converges without gmin or source stepping at every
+       corner
+   * - R14
+     - Joined slices load the serving TIA with every slice's BF capacitance, and no bench
+       measured the joined loop.
+     - serious
+     - The capacitance across the pair is gone (R10). The stability bench gains a second TIA
+       that serves two joined slices (the idle slice's mixers, network and off OTA on the
+       nodes), both loops, every corner. The largest joined group is two slices.
+     - stability bench, rows ota_stability_dm and ota_stability_cm: joined differential margin
+       59.6 degrees at typical and 53.9 at slow_cold (schematic). The tiastart bench's joined
+       cases take the new network.
+   * - R15
+     - A differential-only model cannot see the coupling of the elements through the pair's
+       common mode.
+     - serious
+     - The model carries each pair's common-mode impedance at the RF frequency.
+     - the model is not built yet and stands in the pending list
