@@ -165,12 +165,16 @@ period, and the ripple, grow steeply with the LO frequency. At 1 GHz and typical
 were above 0.75 V (where a switch at 0.3 V conducts) for 247 of every 250 ps, so adjacent phases
 were less than 3 ps apart.
 
-The fix is at the LO buffers. The NMOS of each chain's third stage is now 3 um instead of 5 um,
-so each rising edge at the gate comes about 20 ps late and each falling edge does not. The gap
-between adjacent phases at 0.75 V is then 21 ps at fast_hot, 26 ps at typical and 43 ps at
-slow_cold (LO buffer and mixer alone at 1 GHz). Sample 2 at 1 GHz then reads 21 uV (I) and 26 uV
-(Q), with output offsets under 0.06 mV. The same run with a 2.5 um stage read 17 and 2 uV; 3 um
-was kept because the wider gap lowers the conversion gain and raises S11 at 1 GHz and slow_cold.
+The second attempt was at the LO buffers. With the NMOS of each chain's third stage at 3 um
+instead of 5 um, each rising edge at the gate comes about 20 ps late and each falling edge does
+not, which leaves a gap between adjacent phases at 0.75 V of 21 ps at fast_hot, 26 ps at typical
+and 43 ps at slow_cold (LO buffer and mixer alone at 1 GHz). Sample 2 on the schematic then read
+21 uV (I) and 26 uV (Q), with output offsets under 0.06 mV. On the extracted core, whose samples
+draw differently, the five samples still read 48 to 439 uV with three over the limit (ripple bench
+at typical), and in sample 4 the CMFB devices drawn without mismatch again took the 439 uV down
+to 86 uV. The gap also left the port open for a sixth of each period at 1 GHz and slow_cold,
+where the endfire1g bench read S11 of -7.0 dB (130 + j2 ohm) against the project row of -8 dB.
+The LO buffers were put back to 5 um, and the row stays open.
 
 The first attempt, recorded before the paths were known, drew each switch as four instances of
 8 um; it changed the worst sample from 439 to 444 uV on I, no gain.

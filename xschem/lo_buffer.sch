@@ -103,22 +103,21 @@ C {lab_pin.sym} 540 -100 2 0 {name=l30 sig_type=std_logic lab=vddd}
 T {twice the nmos} 460 -55 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 40 0 0 {name=Mn3_0
 l=0.13u
-w=3u
+w=5u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.02p
-ad=0.57p
-ps=7.36u
-pd=3.76u
+as=1.7p
+ad=0.95p
+ps=11.36u
+pd=5.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 10 2 0 {name=l31 sig_type=std_logic lab=stage3_0}
 C {lab_pin.sym} 500 40 0 0 {name=l32 sig_type=std_logic lab=stage2_0}
 C {lab_pin.sym} 540 70 2 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 40 2 0 {name=l34 sig_type=std_logic lab=vss}
-T {weak, so each output rise comes about 20 ps
-late and adjacent phases never conduct at once} 460 85 0 0 0.25 0.25 {}
+T {taper about 3} 460 85 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -100 0 0 {name=Mp4_0
 l=0.13u
 w=28u
@@ -243,15 +242,15 @@ C {lab_pin.sym} 540 300 2 0 {name=l62 sig_type=std_logic lab=vddd}
 T {as Mp3_0} 460 345 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=Mn3_90
 l=0.13u
-w=3u
+w=5u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.02p
-ad=0.57p
-ps=7.36u
-pd=3.76u
+as=1.7p
+ad=0.95p
+ps=11.36u
+pd=5.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 410 2 0 {name=l63 sig_type=std_logic lab=stage3_90}
 C {lab_pin.sym} 500 440 0 0 {name=l64 sig_type=std_logic lab=stage2_90}
@@ -380,15 +379,15 @@ C {lab_pin.sym} 540 700 2 0 {name=l94 sig_type=std_logic lab=vddd}
 T {as Mp3_0} 460 745 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 840 0 0 {name=Mn3_180
 l=0.13u
-w=3u
+w=5u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.02p
-ad=0.57p
-ps=7.36u
-pd=3.76u
+as=1.7p
+ad=0.95p
+ps=11.36u
+pd=5.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 810 2 0 {name=l95 sig_type=std_logic lab=stage3_180}
 C {lab_pin.sym} 500 840 0 0 {name=l96 sig_type=std_logic lab=stage2_180}
@@ -517,15 +516,15 @@ C {lab_pin.sym} 540 1100 2 0 {name=l126 sig_type=std_logic lab=vddd}
 T {as Mp3_0} 460 1145 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1240 0 0 {name=Mn3_270
 l=0.13u
-w=3u
+w=5u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.02p
-ad=0.57p
-ps=7.36u
-pd=3.76u
+as=1.7p
+ad=0.95p
+ps=11.36u
+pd=5.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 1210 2 0 {name=l127 sig_type=std_logic lab=stage3_270}
 C {lab_pin.sym} 500 1240 0 0 {name=l128 sig_type=std_logic lab=stage2_270}

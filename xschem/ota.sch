@@ -703,73 +703,75 @@ C {lab_pin.sym} 2500 610 0 1 {name=l167 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} 2500 580 0 1 {name=l168 sig_type=std_logic lab=vdda}
 T {4x MPB, 95 uA} 2610 570 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2480 750 0 0 {name=MC1
-l=1u
-w=20u
-ng=4
+l=2u
+w=40u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=5.3p
-ad=3.8p
-ps=32.12u
-pd=21.52u
+as=9.1p
+ad=7.6p
+ps=53.64u
+pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2500 720 0 1 {name=l169 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} 2460 750 0 0 {name=l170 sig_type=std_logic lab=cms}
 C {lab_pin.sym} 2500 780 0 1 {name=l171 sig_type=std_logic lab=co}
 C {lab_pin.sym} 2500 750 0 1 {name=l172 sig_type=std_logic lab=ctail}
-T {20u/1u, 48 uA each side} 2610 740 0 0 0.25 0.25 {}
+T {40u/2u, 48 uA each side; four times the area
+of 20u/1u, which the ripple over mismatch needs} 2610 740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2480 920 0 0 {name=MC2
-l=1u
-w=20u
-ng=4
+l=2u
+w=40u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=5.3p
-ad=3.8p
-ps=32.12u
-pd=21.52u
+as=9.1p
+ad=7.6p
+ps=53.64u
+pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2500 890 0 1 {name=l173 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} 2460 920 0 0 {name=l174 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2500 950 0 1 {name=l175 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 2500 920 0 1 {name=l176 sig_type=std_logic lab=ctail}
-T {20u/1u, 48 uA each side} 2610 910 0 0 0.25 0.25 {}
+T {as MC1} 2610 910 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2480 1090 0 0 {name=MC3
-l=2u
-w=10u
-ng=16
+l=4u
+w=20u
+ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=2.087p
-ad=1.9p
-ps=17.93u
-pd=16.08u
+as=3.9875p
+ad=3.8p
+ps=34.01u
+pd=32.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2500 1060 0 1 {name=l177 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 2460 1090 0 0 {name=l178 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 2500 1120 0 1 {name=l179 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2500 1090 0 1 {name=l180 sig_type=std_logic lab=vss}
-T {16 fingers so MC5 and MC7 are exact copies} 2610 1080 0 0 0.25 0.25 {}
+T {32 fingers of 0.625u/4u, so MC5 and MC7
+are exact copies; four times the first area} 2610 1080 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2480 1260 0 0 {name=MC4
-l=2u
-w=10u
-ng=16
+l=4u
+w=20u
+ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=2.087p
-ad=1.9p
-ps=17.93u
-pd=16.08u
+as=3.9875p
+ad=3.8p
+ps=34.01u
+pd=32.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2500 1230 0 1 {name=l181 sig_type=std_logic lab=co}
 C {lab_pin.sym} 2460 1260 0 0 {name=l182 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 2500 1290 0 1 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2500 1260 0 1 {name=l184 sig_type=std_logic lab=vss}
-T {16 fingers, same as MC3} 2610 1250 0 0 0.25 0.25 {}
+T {32 fingers, same as MC3} 2610 1250 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 2480 1430 0 0 {name=RCO
 w=1u
 l=76u
@@ -783,39 +785,39 @@ C {lab_pin.sym} 2480 1460 0 0 {name=l186 sig_type=std_logic lab=n2}
 T {19.7k cuts the first cmfb gain, no current at balance} 2610 1420 0 0 0.25 0.25 {}
 T {common-mode second stage} 3040 -220 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -100 0 0 {name=MC5
-l=2u
-w=2.5u
-ng=4
+l=4u
+w=5u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.6625p
-ad=0.475p
-ps=5.87u
-pd=4.02u
+as=1.1375p
+ad=0.95p
+ps=9.89u
+pd=8.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3120 -130 0 1 {name=l187 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 3080 -100 0 0 {name=l188 sig_type=std_logic lab=co}
 C {lab_pin.sym} 3120 -70 0 1 {name=l189 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3120 -100 0 1 {name=l190 sig_type=std_logic lab=vss}
-T {4 fingers of MC3, 12 uA at balance} 3230 -110 0 0 0.25 0.25 {}
+T {8 fingers of MC3, 12 uA at balance} 3230 -110 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 70 0 0 {name=MC7
-l=2u
-w=2.5u
-ng=4
+l=4u
+w=5u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.6625p
-ad=0.475p
-ps=5.87u
-pd=4.02u
+as=1.1375p
+ad=0.95p
+ps=9.89u
+pd=8.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3120 40 0 1 {name=l191 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 3080 70 0 0 {name=l192 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 3120 100 0 1 {name=l193 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3120 70 0 1 {name=l194 sig_type=std_logic lab=vss}
-T {4 fingers of MC3, 12 uA at balance} 3230 60 0 0 0.25 0.25 {}
+T {8 fingers of MC3, 12 uA at balance} 3230 60 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 240 0 0 {name=MC8
 l=1u
 w=1.85u

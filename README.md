@@ -76,7 +76,12 @@ On a fresh machine with the EDA tools and the kit under `$PDK_ROOT` (default `/o
 ```
 make setup slice    # the slice bench at typical, printing its figures
 make setup test     # measurement tests, then signoff run on every configuration
+make crossed        # each block's shortest bench at the crossed corners (outside CI)
 ```
+
+`make layout` draws the core and its blocks into `build/layout/`, and `make extracted` extracts the
+core with Magic through `signoff extract` and merges the fingers of each transistor into the
+schematic's devices (`tools/merge_fingers.py`), the netlist that the slice benches simulate.
 
 `make setup` installs the Debian and Python packages that the build and the measurements use.
 CI runs `.ci/run`, which calls the same two targets.
@@ -92,7 +97,7 @@ CI runs `.ci/run`, which calls the same two targets.
 | PD | in | power-down, active high, asynchronous; high while the supplies ramp |
 | OTA_EN | in | high: this slice's TIAs serve its BF nodes; exactly one slice of a joined group is high |
 | CLK | in | 20 MHz sequencer clock, gated with PD at the pin |
-| READY | out | high once bias and output common mode have settled; a slice with OTA_EN low raises it once its bias has settled, while its outputs float |
+| READY | out | high once bias and output common mode have settled; a slice with OTA_EN low raises it once its bias has settled, while its OTAs stay off |
 | VDDA, VDDD, VSS | supply | 1.14 to 1.26 V; VDDA feeds the TIAs and bias, VDDD the LO buffers and sequencer |
 
 ## Contents
@@ -100,9 +105,12 @@ CI runs `.ci/run`, which calls the same two targets.
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells with their symbols: mixer, lo_buffer, ota, tia_network, bias |
-| `spice/` | core, slice, the sequencer's co-simulation view and the estimated wire loads |
+| `layout/` | KLayout scripts of the drawn blocks (mixer, ota, tia_network) and of the core that places and wires them |
+| `spice/` | core, slice, the core's schematic for comparison with its layout, the sequencer's co-simulation view and the estimated wire loads outside the core |
 | `rtl/`, `tb/`, `synth/` | sequencer RTL, its self-checking Icarus bench, and its synthesis onto the kit's cells |
 | `benches/` | one ngspice deck per bench, the shared fixture, and the tone measurement |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | measurement tests (pytest) and planted faults |
-| `doc/` | design review, design notes and bench run times |
+| `signoff/` | sign-off configurations of the slice and of the drawn core, locked limits and the pending list |
+| `sweeps/` | configurations of runs too long for CI: the joined-slice hand-off and the crossed corners |
+| `tools/` | merging of the extracted core's fingers, the results and run-time tables, the layout picture |
+| `tests/` | measurement and tool tests (pytest), their cases, and planted faults |
+| `doc/` | design review, design notes, crossed corners, bench run times and the core's layout picture |
