@@ -179,6 +179,15 @@ The LO buffers were put back to 5 um, and the row stays open.
 The first attempt, recorded before the paths were known, drew each switch as four instances of
 8 um; it changed the worst sample from 439 to 444 uV on I, no gain.
 
+The third attempt gave the CMFB amplifier (MC1 to MC4, with MC5 and MC7 as exact copies of MC3's
+fingers) four times its area, which halves its offset. On the schematic with the first LO
+buffers, samples 1, 2 and 5, which had read 670, 682 and 686 uV, then read 97, 106 and 101 uV
+(the larger of I and Q; copies of the runs with the new OTA netlist). The common-mode loop keeps
+at least 50 degrees of margin over the corners and their crossings. On the extracted core,
+whose samples draw differently from the schematic's, the ripple bench at typical still read 67
+to 546 uV, with output offsets up to 6 mV, so the row stays open with three recorded attempts.
+The separating runs on that core's worst sample are in the next entry.
+
 Operating point of the startup bench
 ------------------------------------
 
@@ -249,10 +258,15 @@ End-fire match at 1 GHz
 -----------------------
 
 The design review read end-fire S11 at 1 GHz at slow_cold as -8.6 dB (port at 108 + j10 ohm)
-with the first cut's network. With capacitance from each BF node to ground the endfire1g bench
-reads -17.6 dB there (61.6 + j9.2 ohm), so the baseband impedance at the harmonics of the LO
-set that high real part, not the switch drive. The project row endfire_s11_1g holds it at every
-corner.
+with the first cut's network. The endfire1g bench on the extracted core reads -8.7 dB there
+(107.5 + j5.3 ohm), and -23.5 and -22.6 dB at typical and fast_hot, so the capacitance from the
+BF nodes to ground did not move it, as the review expected: with aligned LOs the pairs carry no
+common mode. A first reading of -17.6 dB came from a run with the floating READY node described
+above and is void. The real part comes from the switches, whose resistance at slow_cold (61
+ohm at DC) is half again their typical value, with the LO's edges a larger share of the period
+at 1 GHz. The project row endfire_s11_1g holds it at every corner, with 0.7 dB of margin. Wider
+switches would move it, at the cost of the LO buffers' load and the match at fast_hot, and
+would need the mixer and the core drawn again; that is left for the next change of the mixer.
 
 Noise by contribution
 ---------------------

@@ -57,7 +57,8 @@ not been made yet is marked so.
      - A nominal ripple run reads near zero and proves nothing.
      - moderate
      - Ripple is also judged over five fixed-seed mismatch samples.
-     - ripple bench, rows supply_ripple and supply_ripple_mismatch; nominal below 1 nV at every corner; over mismatch 16 to 451 uV, four of five samples over the 200 uV limit, so the row is open. The path is VDDD ripple through the switch resistance and the DC gain that the running mixer gives the OTA offset (design notes)
+     - ripple bench, rows supply_ripple and supply_ripple_mismatch; the nominal slice reads under
+       1 uV at every corner, and over mismatch the row is open (see R11)
    * - R8
      - Power-down at fast_hot with CLK running: the clock path switches and costs 1.2 to 2 uA.
      - serious
@@ -143,7 +144,7 @@ Icarus runs, independently of their design. No ngspice run was part of that revi
      - The first ripple analysis accounted for at most half of the measured ripple.
      - moderate
      - The design notes now say so and name the runs that separate the paths.
-     - ripple row open in the pending list
+     - the separating runs were made (R11); the row is open in the pending list
 
 Review of the first cut
 -----------------------
@@ -183,20 +184,25 @@ the extracted core, with its transistor fingers merged, unless marked schematic.
        grows with the LO frequency.
      - serious
      - The ripple bench runs at 1 GHz. Runs of one sample with chosen devices drawn without
-       mismatch showed a product of the CMFB offsets (which set the I and Q pairs at different
-       common modes) and the overlap of adjacent LO phases at the switch gates, split by switch
-       and LO mismatch and moved by VDDD. The LO buffers now hold a gap of 21 to 43 ps between
-       adjacent phases at 1 GHz. No new block, so the architecture is unchanged.
-     - ripple bench, rows supply_ripple and supply_ripple_mismatch; sample 2 at 1 GHz and
-       typical from 333 / 682 uV to 21 / 26 uV (schematic). The five samples after the fix: see
-       the design notes and the results table.
+       mismatch showed a product of the CMFB offsets, which set the I and Q pairs at common
+       modes a few millivolts apart, and the LO path, whose switch and timing mismatch splits
+       the common-mode current between them unequally while VDDD moves the edges. A gap
+       between adjacent LO phases cured one schematic sample but failed the end-fire S11 at
+       1 GHz and slow_cold, and was put back. The CMFB amplifier now has four times its area.
+       No new block, so the architecture is unchanged.
+     - ripple bench, rows supply_ripple and supply_ripple_mismatch; on the schematic three
+       samples fell from 670 to 686 uV to 97 to 106 uV, but on the extracted core the five
+       samples read up to 546 uV, so the row stays open in the pending list with its three
+       attempts in the design notes.
    * - R12
      - End-fire S11 at 1 GHz and slow_cold read -8.6 dB (108 + j10 ohm).
      - moderate
-     - The capacitance of R10 from each BF node to ground brought it to -17.6 dB (61.6 + j9.2
-       ohm), so the real part came from the baseband impedance at the LO's harmonics. Kept as
-       project row endfire_s11_1g at every corner.
-     - endfire1g bench, row endfire_s11_1g
+     - None yet. The capacitance of R10 does not move it, because with aligned LOs the pairs
+       carry no common mode; the real part comes from the switch resistance at slow_cold.
+       Wider switches would need the mixer and the core drawn again. Kept as project row
+       endfire_s11_1g at every corner.
+     - endfire1g bench on the extracted core: -23.5, -8.7 and -22.6 dB at typical, slow_cold
+       and fast_hot (``make crossed``, LO range runs); the row is met with 0.7 dB of margin
    * - R13
      - The startup bench's operating point converged only through the transient fallback.
      - moderate

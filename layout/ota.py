@@ -299,12 +299,17 @@ class Ota:
             ("MPDCT", "nmos", 1, 0.13, 1, ("enb", "vss", "ctail")),
             ("MC5", "nmos", 5, 4, 8, ("co", "vss", "pc")),
             ("MC7", "nmos", 5, 4, 8, ("n2", "vss", "pm")),
-            ("MCLS", "nmos", 1, 0.13, 1, ("en", "vss", "clx")),
+            ("MCLS", "nmos", 10, 0.13, 4, ("en", "vss", "clx")),
+        ], -73.0, edge, "bias", down=True)
+
+        # the hold switches start a little apart, so that their vcm drops clear MC2's coming down
+        right = max(box.right for box in small.values())
+        small.update(self.row([
             ("MHINP", "nmos", 1, 0.13, 1, ("hold", "vcm", "hinp")),
             ("MHOUTP", "nmos", 1, 0.13, 1, ("hold", "vcm", "houtp")),
             ("MHINN", "nmos", 1, 0.13, 1, ("hold", "vcm", "hinn")),
             ("MHOUTN", "nmos", 1, 0.13, 1, ("hold", "vcm", "houtn")),
-        ], -73.0, edge, "bias", down=True)
+        ], right + 2.6, edge, "bias", down=True))
         right = max(box.right for box in small.values())
         strip = self.tap("ptap1", -74.0, right + 1.5, edge - 2.2)
         self.rect("Metal1", spine[(-1, "vss")], strip.bottom, spine[(1, "vss")], strip.top)

@@ -889,21 +889,23 @@ C {lab_pin.sym} 3120 920 0 1 {name=l210 sig_type=std_logic lab=pc}
 T {off in operation, clamps pc while the outputs sit low} 3230 910 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 1090 0 0 {name=MCLS
 l=0.13u
-w=1u
-ng=1
+w=10u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
+as=2.65p
+ad=1.9p
+ps=17.12u
+pd=11.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3120 1060 0 1 {name=l211 sig_type=std_logic lab=clx}
 C {lab_pin.sym} 3080 1090 0 0 {name=l212 sig_type=std_logic lab=en}
 C {lab_pin.sym} 3120 1120 0 1 {name=l213 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3120 1090 0 1 {name=l214 sig_type=std_logic lab=vss}
-T {minimum, opens the clamp when off} 3230 1080 0 0 0.25 0.25 {}
+T {wide: a minimum switch here let the VDDD ripple
+on en move the clamp, and with it each TIA's output
+common mode; opens the clamp when off} 3230 1080 0 0 0.25 0.25 {}
 T {hold} 3660 -220 0 0 0.5 0.5 {}
 C {sg13g2_pr/rppd.sym} 3720 -100 0 0 {name=RHINP
 w=1u
