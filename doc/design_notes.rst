@@ -123,70 +123,50 @@ running against 0.41 uA with CLK held, a share of the powerdown figure that the 
 Supply ripple over mismatch
 ---------------------------
 
-The nominal ripple bench reads below 1 nV at every corner, because a nominal slice is exactly
-symmetric. Over five fixed-seed mismatch samples the first cut read 16 to 451 uV at 500 MHz,
-and with the LO at 1 GHz, where ripple is worst, 91 to 686 uV (``signoff sim
-signoff/bosun_notch.toml ripple --corner typical``, schematic core with the new BF capacitance).
-Ripple on VDDA alone gave 13 uV and ripple on VDDD alone nearly all of it, so the path runs
-through the LO.
-
-The paths were separated on sample 2 at 1 GHz (333 uV on I and 682 uV on Q, output offsets of
-0.9 and 2.7 mV) by copies of its run in which chosen devices draw no mismatch:
+The nominal ripple bench reads below 1 uV at every corner, because a nominal slice is nearly
+exactly symmetric. Over five fixed-seed mismatch samples the first cut read 16 to 451 uV at
+500 MHz. With the LO at 1 GHz, where the design review found ripple worst, the ripple bench
+(``signoff sim signoff/bosun_notch.toml ripple --corner typical``) read:
 
 .. list-table::
    :header-rows: 1
 
-   * - devices without mismatch
-     - ripple, I / Q
-     - output offset, I / Q
-   * - none (the sample as drawn)
-     - 333 / 682 uV
-     - 0.88 / -2.70 mV
-   * - switches and LO buffers
-     - 1.1 / 0.9 uV
-     - -0.04 / 0.02 mV
-   * - both OTAs
-     - 62 / 105 uV
-     - -0.33 / 0.43 mV
-   * - the CMFB amplifiers and sense resistors of both OTAs
-     - 62 / 106 uV
-     - -0.33 / 0.46 mV
-   * - none, LO at 400 MHz
-     - 35 / 64 uV
-     - -0.21 / 0.23 mV
+   * - design
+     - core
+     - five samples
+   * - BF capacitance to ground, first LO buffers and CMFB
+     - schematic
+     - 91 to 686 uV, four over 200 uV
+   * - as above, LO buffers with a gap between phases
+     - extracted
+     - 48 to 439 uV, three over
+   * - first LO buffers, CMFB amplifier at four times its area
+     - extracted
+     - 87 to 683 uV, four over
+   * - as above, CMFB clamp switch MCLS 10 um wide
+     - extracted
+     - 87 to 683 uV, four over, each sample unchanged
 
-Neither the OTAs' mismatch nor the LO path's alone gives much, and the CMFB accounts for all of
-the OTAs' share, so the cause is a product. The CMFB offsets leave the I and the Q pair at
-common modes a few millivolts apart. Where two adjacent LO phases overlap, the switches of an I
-and a Q node conduct at once and a common-mode current flows between the pairs. Mismatch of the
-switches and of the LO chains splits that current unequally between the two sides of a pair, and
-VDDD moves the edges and with them the overlap. The overlap is a fixed time, so its share of the
-period, and the ripple, grow steeply with the LO frequency. At 1 GHz and typical the gate pulses
-were above 0.75 V (where a switch at 0.3 V conducts) for 247 of every 250 ps, so adjacent phases
-were less than 3 ps apart.
+The row stays open. The extracted core's samples draw differently from the schematic's, so a
+sample number names a different draw on each.
 
-The second attempt was at the LO buffers. With the NMOS of each chain's third stage at 3 um
-instead of 5 um, each rising edge at the gate comes about 20 ps late and each falling edge does
-not, which leaves a gap between adjacent phases at 0.75 V of 21 ps at fast_hot, 26 ps at typical
-and 43 ps at slow_cold (LO buffer and mixer alone at 1 GHz). Sample 2 on the schematic then read
-21 uV (I) and 26 uV (Q), with output offsets under 0.06 mV. On the extracted core, whose samples
-draw differently, the five samples still read 48 to 439 uV with three over the limit (ripple bench
-at typical), and in sample 4 the CMFB devices drawn without mismatch again took the 439 uV down
-to 86 uV. The gap also left the port open for a sixth of each period at 1 GHz and slow_cold,
-where the endfire1g bench read S11 of -7.0 dB (130 + j2 ohm) against the project row of -8 dB.
-The LO buffers were put back to 5 um, and the row stays open.
+The attempts after the first (each switch as four instances of 8 um, no gain) were chosen from
+copies of single sample runs in which chosen devices drew no mismatch. Those copies were run by
+hand outside signoff, and in every one of them the sequencer's co-simulation loaded with no
+ports (ngspice: mismatched XSPICE/co-simulator input counts), so the slice never woke and their
+readings are void. They pointed first at the overlap of adjacent LO phases and then at the CMFB,
+and neither change helped in the ripple bench itself. The gap between LO phases (third-stage
+NMOS of each LO chain at 3 um instead of 5 um, 21 to 43 ps at 0.75 V and 1 GHz over the corners)
+also left the port open for a sixth of each period at 1 GHz and slow_cold, where the endfire1g
+bench read S11 of -7.0 dB (130 + j2 ohm) against the project row of -8 dB, so it was put back.
+The CMFB at four times its area and the wider MCLS were kept: the first halves the CMFB offset,
+the second takes the enable's resistance out of the clamp, and both pass every row, with the
+common-mode loop at 50 degrees or more over the corners and their crossings.
 
-The first attempt, recorded before the paths were known, drew each switch as four instances of
-8 um; it changed the worst sample from 439 to 444 uV on I, no gain.
-
-The third attempt gave the CMFB amplifier (MC1 to MC4, with MC5 and MC7 as exact copies of MC3's
-fingers) four times its area, which halves its offset. On the schematic with the first LO
-buffers, samples 1, 2 and 5, which had read 670, 682 and 686 uV, then read 97, 106 and 101 uV
-(the larger of I and Q; copies of the runs with the new OTA netlist). The common-mode loop keeps
-at least 50 degrees of margin over the corners and their crossings. On the extracted core,
-whose samples draw differently from the schematic's, the ripple bench at typical still read 67
-to 546 uV, with output offsets up to 6 mV, so the row stays open with three recorded attempts.
-The separating runs on that core's worst sample are in the next entry.
+Separating the paths needs the same copies run with a working co-simulation, or as variants
+that signoff runs itself. An LO buffer and mixer alone at 1 GHz, which need no sequencer, put
+adjacent gate pulses above 0.75 V less than 3 ps apart at typical, so the four switches of an
+element come close to conducting in pairs at the top of the LO range.
 
 Operating point of the startup bench
 ------------------------------------
@@ -214,30 +194,13 @@ into which each mixer drives half its RF current. The first cut placed 10 pF acr
 which leaves the common mode at about 300 ohm at the LO. The network now places six 5 pF cmim
 units from each BF node to ground (30 pF a node, the same differential load as 15 pF across the
 pair). Six units were chosen against the lowest LO, 400 MHz, where the capacitance's impedance is
-highest. The steer bench on the schematic reads, for 45 and 90 degrees of lag:
+highest. The steer and steer500 benches hold it on the extracted core at every corner (the
+README's results table gives the figures of the CI run), and over five mismatch samples at
+typical the depth at 90 degrees read 25.4 to 26.3 dB (crossed-corner table).
 
-.. list-table::
-   :header-rows: 1
-
-   * - LO, corner
-     - depth, 45 / 90 degrees
-     - S11 of the peak state
-   * - 400 MHz, typical
-     - 29.6 / 23.7 dB
-     - -26.9 / -26.0 dB
-   * - 400 MHz, slow_cold
-     - 32.2 / 26.8 dB
-     - -20.4 / -19.8 dB
-   * - 400 MHz, fast_hot
-     - 31.3 / 25.3 dB
-     - -27.5 / -23.3 dB
-   * - 500 MHz, typical
-     - 31.4 / 25.5 dB
-     - -26.8 / -26.2 dB
-
-The same case with the first cut's network, 90 degrees at 500 MHz and typical, read 10.8 dB
-(design review R10). Each figure is from ``signoff sim signoff/bosun_notch.toml steer`` (or
-steer500) at the corner named, with the schematic core.
+The same case with the first cut's network, 90 degrees at 500 MHz and typical, read 10.8 dB and
+S11 of -8.9 dB, from a copy of the steer500 run with the first cut's network in place of the
+new one (the steering benches have no co-simulated logic).
 
 The capacitance barely moves the TIA loops. The stability bench reads a differential margin of
 69.8 degrees at typical for one slice, and 59.6 degrees when the same TIA serves two joined

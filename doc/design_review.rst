@@ -175,25 +175,20 @@ the extracted core, with its transistor fingers merged, unless marked schematic.
        two joined slices.
      - steer bench (rows steered_depth, steered_s11, 400 MHz, every corner) and steer500 bench
        (typical). The failing case, run from a copy of the steer500 deck with the first cut's
-       network: 10.8 dB and -8.9 dB at 90 degrees, 14.6 dB at 45 degrees. After the fix on the
-       schematic: 23.7 to 26.8 dB at 400 MHz over the three corners, 25.5 dB at 500 MHz and
-       typical (design notes, capacitance at the BF nodes). Mismatch samples at typical: see
-       the design notes.
+       network: 10.8 dB and -8.9 dB at 90 degrees, 14.6 dB at 45 degrees. After the fix, on the
+       extracted core: the results table of the README; over five mismatch samples at typical
+       25.4 to 26.3 dB at 90 degrees (crossed-corner table).
    * - R11
      - Supply ripple over mismatch was open, and did not follow the output offset alone; it
        grows with the LO frequency.
      - serious
-     - The ripple bench runs at 1 GHz. Runs of one sample with chosen devices drawn without
-       mismatch showed a product of the CMFB offsets, which set the I and Q pairs at common
-       modes a few millivolts apart, and the LO path, whose switch and timing mismatch splits
-       the common-mode current between them unequally while VDDD moves the edges. A gap
-       between adjacent LO phases cured one schematic sample but failed the end-fire S11 at
-       1 GHz and slow_cold, and was put back. The CMFB amplifier now has four times its area.
-       No new block, so the architecture is unchanged.
-     - ripple bench, rows supply_ripple and supply_ripple_mismatch; on the schematic three
-       samples fell from 670 to 686 uV to 97 to 106 uV, but on the extracted core the five
-       samples read up to 546 uV, so the row stays open in the pending list with its three
-       attempts in the design notes.
+     - The ripple bench runs at 1 GHz. A gap between adjacent LO phases, the CMFB amplifier at
+       four times its area and a wider CMFB clamp switch were tried; none brought the samples
+       under the limit, and the gap failed the end-fire S11 at 1 GHz and slow_cold, so it was
+       put back. The runs that chose them are void (design notes). No new block, so the
+       architecture is unchanged.
+     - ripple bench, rows supply_ripple and supply_ripple_mismatch; on the extracted core the
+       five samples read 87 to 683 uV, so the row stays open in the pending list
    * - R12
      - End-fire S11 at 1 GHz and slow_cold read -8.6 dB (108 + j10 ohm).
      - moderate
