@@ -91,14 +91,16 @@ The notch, power and startup figures above come from ``signoff sim sweeps/crosse
 stability startup power notch`` at the nine crossings, run before the CMFB amplifier of the
 OTA grew to four times its area. That change moves only the common-mode loop, so the stability
 bench was run again at the nine crossings after it (``--out build/signoff/crossed_stability``),
-and the margins above are from that run.
+and the margins above are from that run, made before the clamp switch MCLS was widened. The
+stability bench at the three locked corners gave the same margins to 0.01 degree before and
+after that change.
 
 Ends of the LO range
 --------------------
 
 The end-fire figures were also taken at both ends of the LO range at the three locked corners
-(``make crossed``, benches endfire400 and endfire1g, extracted core with the CMFB at its final
-size). The end-fire match is weakest at 1 GHz and slow_cold, where the switches are slowest; the
+(``make crossed``, benches endfire400 and endfire1g, extracted core with the CMFB amplifier at
+four times its first area, before its clamp switch MCLS was widened). The end-fire match is weakest at 1 GHz and slow_cold, where the switches are slowest; the
 project row endfire_s11_1g holds it.
 
 .. list-table::
