@@ -7,7 +7,7 @@ HOME_XSCHEM := $(HOME)/.xschem
 
 .PHONY: all cells setup test slice handoff crossed layout layout-picture extracted clean
 
-all: cells extracted
+all: cells layout extracted
 
 # packages that the build and the measurements use; the EDA tools and the kit come with the machine
 setup:
