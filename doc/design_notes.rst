@@ -98,6 +98,15 @@ a clock edge: driven through 50 ohm into a few femtofarads of gate, the control 
 constant under a picosecond. The bench fixture now loads PD, CLK and OTA_EN with 50 fF of
 routing, and the benches that run the gate netlist use the gear method.
 
+Time step of the wakeup bench with the drawn core
+-------------------------------------------------
+
+With the extracted core in place of the schematic one, the wakeup bench stopped at typical with
+too small a time step on the PD node at 1.11 us, on an edge of the gated clock. A load of 200 fF
+on the control pins, and a 1 Tohm shunt at every node, each moved the stop but did not remove
+it. The bench now runs the gear method with reltol 1e-4 in place of 1e-3, which the kit's MOS
+models need in such runs, and reads 1.56 us at typical as before.
+
 Tones during the static LO
 --------------------------
 
