@@ -4,8 +4,9 @@ Design review
 The slice plan was reviewed before design work began, independently of its writing. Each finding
 below names a failing case, its severity, the fix taken into the plan, and the test or run that
 covers it now. Findings R1 to R9 come from the first review and S1 to S4 from a second reading of
-the plan. The results column gives what the named run printed on the schematic; a run that has
-not been made yet is marked so.
+the plan. The results column gives what the named run printed in the CI run of the drawn core
+(the README's results table), except the handoff figures, which come from the first cut on the
+schematic; a run that has not been made yet is marked so.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +23,7 @@ not been made yet is marked so.
      - serious
      - The input impedance is budgeted as a complex number. Its real part comes from the switch,
        so Rsw is about 30 to 40 ohm (W = 32 um) and the OTA's unity-gain frequency about 300 MHz.
-     - notch bench, figure notch.s11_db at typical, slow_cold and fast_hot; -25.5, -11.1 and -27.3 dB at typical, slow_cold and fast_hot (limit -8 dB); the port reads 50 + j5 ohm at typical
+     - notch bench, figure notch.s11_db at typical, slow_cold and fast_hot; -24.2, -11.1 and -26.5 dB at typical, slow_cold and fast_hot (limit -8 dB)
    * - R2
      - The model's mixer written as 0.90 of the port voltage reads 6 to 9 dB low.
      - moderate
@@ -37,7 +38,7 @@ not been made yet is marked so.
        the outputs down.
      - tiastart bench, outputs and BF started at either rail with the hold already open, LO
        static and running, and with the OTAs enabled under the hold (see C3), one slice and two
-       joined; 0.19, 0.29 and 0.11 us at typical, slow_cold and fast_hot (limit 0.8 us)
+       joined; 0.32, 0.40 and 0.25 us at typical, slow_cold and fast_hot (limit 0.8 us)
    * - R4
      - Two joined slices with both OTAs on fight over their offset difference.
      - moderate
@@ -47,7 +48,7 @@ not been made yet is marked so.
      - Wake-up reference taken with the LO running sees common-mode kicks larger than the band.
      - moderate
      - The wakeup bench keeps the LO static and averages over a clock period.
-     - wakeup bench; 1.56 us at every corner (limit 2 us)
+     - wakeup bench; 1.56 to 1.56 us over the corners (limit 2 us)
    * - R6
      - PD clearing the OTA_EN synchroniser makes its first clocks read as a change.
      - moderate
@@ -64,13 +65,13 @@ not been made yet is marked so.
      - serious
      - CLK is gated with PD at the pin.
      - powerdown bench at fast_hot, CLK running, LO low, sequencer as kit-cell transistors;
-       1.94 uA at fast_hot (limit 5 uA)
+       2.06 uA at fast_hot (limit 5 uA)
    * - R9
      - The CI run time was under-counted.
      - serious
      - LO static in the wakeup bench, the sequencer as RTL in the slice benches, five mismatch
        samples, CPU time measured per bench.
-     - CPU time table in the run-time document; 23.5 minutes of wall time and 134 CPU minutes for the whole of .ci/run on 8 cores
+     - CPU time table in the run-time document; 45 minutes of wall time for the whole of .ci/run on 8 cores, and 320 CPU minutes of ngspice, over the 30-minute target
    * - S1
      - A slice that wakes or sleeps ties the shared BF nodes of the slice that serves them to
        VCM through its hold switches.
@@ -90,7 +91,7 @@ not been made yet is marked so.
      - moderate
      - The powerdown bench runs the sequencer's synthesised netlist as kit-cell transistors,
        clock gate included.
-     - powerdown bench; 1.94 uA at fast_hot; a separate run of the sequencer's gate netlist alone drew 0.53 uA there with CLK running
+     - powerdown bench; 2.06 uA at fast_hot; in the first cut a separate run of the sequencer's gate netlist alone drew 0.53 uA there with CLK running
    * - S4
      - After an OTA_EN change READY can rise with the hold still closed.
      - moderate

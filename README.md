@@ -21,52 +21,70 @@ them. A sequencer brings the slice out of power-down.
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, in ngspice with the kit's
-models. Nothing is drawn or extracted yet, so the rows that the specification judges extracted
-stand on the schematic for now. The figures come from the run of
-`signoff run signoff/bosun_notch.toml` that `.ci/run` made on a clean clone, which ended
-SIGNOFF OPEN; each cell is the worst run at
-that corner, mismatch samples included where the row draws them, and an empty cell is a corner
-that the row does not use. The table is written by `tools/results_table.py` from that run's
-`spec/values.csv`. A limit is the specification's.
+The core (both mixers, both OTAs and their feedback networks) is drawn by the scripts in
+`layout/` and takes 942 by 445 um (0.419 mm2). The slice benches simulate it as extracted by
+Magic, with capacitance only and with the fingers of each transistor merged back into the
+schematic's devices. The LO buffers, the bias block and the sequencer stay schematic, with
+estimated wire loads between them and the core. The stability rows open the TIA loops with Tian
+probes, which need the schematic OTA and network, and the core's own row, core_peaking, holds
+the loops of the extracted core.
 
-| row | figure | limit | typical | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| notch_depth | notch.depth_db | at least 20 dB | 45.72 | 36.05 | 37.53 |
-| endfire_gain | notch.gain_db | at least 20 dB | 24.74 | 23.02 | 23.59 |
-| endfire_s11 | notch.s11_db | at most -8 dB | -25.45 | -11.12 | -27.34 |
-| supply_ripple | ripple.output_uv | at most 200 uV | 5.155e-07 | 2.932e-07 | 5.417e-07 |
-| supply_ripple_mismatch | ripple.output_uv | at most 200 uV | 451.1 |  |  |
-| wakeup_time | wakeup.time_us | at most 2 us | 1.561 | 1.561 | 1.561 |
-| powerdown_current | powerdown.current_ua | at most 5 uA |  |  | 1.938 |
-| active_power | power.total_mw | at most 24 mW | 10.75 |  |  |
-| noise_figure (stretch) | noise.nf_dsb_db | at most 6 dB | 8.722 | 9.191 | 8.438 |
-| model_gain_error | model.gain_error_db | at most 1 dB | no value |  |  |
-| function_typical | slice.function_db | at least 20 dB | 24.74 |  |  |
-| function_corners | slice.function_db | at least 20 dB | 24.74 | 23 | 23.59 |
-| ota_stability_dm | stability.dm_margin_deg | at least 45 deg | 69.5 | 64.89 | 74.27 |
-| ota_stability_cm | stability.cm_margin_deg | at least 45 deg | 64.86 | 68.14 | 67.82 |
-| tia_startup | tiastart.settle_us | at most 0.8 us | 0.19 | 0.288 | 0.108 |
-| bias_startup_time | startup.time_us | at most 1 us | 0.05269 | 0.04146 | 0.03948 |
-| bias_startup_ramp | startup.ramp_ratio | 0.99 to 1.01 | 1 | 1 | 1 |
-| sequencer_bench | sequencer.failures | at most 0 | 0 |  |  |
-| sequencer_setup | flow.setup_slack_ns | at least 0 ns | no value |  |  |
-| sequencer_hold | flow.hold_slack_ns | at least 0 ns | no value |  |  |
-| sequencer_route | flow.route_violations | at most 0 | no value |  |  |
+The figures come from the runs of `signoff run` on `signoff/bosun_notch.toml` and
+`signoff/core.toml` that `.ci/run` made on a clean clone, 45 minutes on 8 cores, ending SIGNOFF OPEN and SIGNOFF PASS. Each cell is the worst
+run at that corner, mismatch samples included where the row draws them, and an empty cell is a
+corner that the row does not use. The source column is the netlist label that signoff writes
+for each row: it reads schematic for the rows of the slice configuration, whose LO buffers, bias
+and sequencer are schematic, although every one of those runs that holds the core simulates the
+extracted one (the cells of each run's deck hold the merged extraction), and extracted for the
+core's own row. The table is written by `tools/results_table.py` from those runs'
+`spec/values.csv`. A limit is the specification's; the rows steered_*, endfire_s11_1g and
+core_peaking are the project's.
 
-The nominal ripple reads below 1 nV because a nominal slice is exactly symmetric; over mismatch
-four of five samples exceed the limit, and the row is open (see the design notes). The noise
-figure is an estimate from .noise of a baseband equivalent, since ngspice has no periodic noise
-analysis. The model and the sequencer's place-and-route flow are not built yet, so their rows
-have no value. Every open item is listed in `signoff/pending`.
+| row | figure | limit | source | typical | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| notch_depth | notch.depth_db | at least 20 dB | schematic | 44.14 | 34.73 | 37.5 |
+| endfire_gain | notch.gain_db | at least 20 dB | schematic | 24.88 | 23.23 | 23.7 |
+| endfire_s11 | notch.s11_db | at most -8 dB | schematic | -24.19 | -11.09 | -26.48 |
+| supply_ripple | ripple.output_uv | at most 200 uV | schematic | 0.2723 | 0.2515 | 0.223 |
+| supply_ripple_mismatch | ripple.output_uv | at most 200 uV | schematic | 683.1 |  |  |
+| wakeup_time | wakeup.time_us | at most 2 us | schematic | 1.561 | 1.561 | 1.561 |
+| powerdown_current | powerdown.current_ua | at most 5 uA | schematic |  |  | 2.057 |
+| active_power | power.total_mw | at most 24 mW | schematic | 10.72 |  |  |
+| noise_figure (stretch) | noise.nf_dsb_db | at most 6 dB | schematic | 8.901 | 9.415 | 8.578 |
+| model_gain_error | model.gain_error_db | at most 1 dB | none | no value |  |  |
+| function_typical | slice.function_db | at least 20 dB | schematic | 24.88 |  |  |
+| function_corners | slice.function_db | at least 20 dB | schematic | 24.88 | 23.22 | 23.7 |
+| ota_stability_dm | stability.dm_margin_deg | at least 45 deg | schematic | 59.55 | 53.88 | 63.09 |
+| ota_stability_cm | stability.cm_margin_deg | at least 45 deg | schematic | 55.25 | 57.67 | 55.67 |
+| tia_startup | tiastart.settle_us | at most 0.8 us | schematic | 0.322 | 0.398 | 0.246 |
+| bias_startup_time | startup.time_us | at most 1 us | schematic | 0.03358 | 0.04043 | 0.03155 |
+| bias_startup_ramp | startup.ramp_ratio | 0.99 to 1.01 | schematic | 1 | 1 | 1 |
+| sequencer_bench | sequencer.failures | at most 0 | configured | 0 |  |  |
+| sequencer_setup | flow.setup_slack_ns | at least 0 ns | none | no value |  |  |
+| sequencer_hold | flow.hold_slack_ns | at least 0 ns | none | no value |  |  |
+| sequencer_route | flow.route_violations | at most 0 | none | no value |  |  |
+| steered_depth | steer.depth_db | at least 20 dB | schematic | 25.93 | 29.26 | 25.36 |
+| steered_s11 | steer.s11_db | at most -8 dB | schematic | -23.08 | -10.61 | -23.32 |
+| steered_depth_500 | steer500.depth_db | at least 20 dB | schematic | 27.78 |  |  |
+| steered_s11_500 | steer500.s11_db | at most -8 dB | schematic | -23.07 |  |  |
+| endfire_s11_1g | endfire1g.s11_db | at most -8 dB | schematic | -23.52 | -8.718 | -22.58 |
+| core_peaking | coreac.peaking_db | at most 2 dB | extracted | 0.8827 | 0.4477 | 1.6 |
+
+Supply ripple over mismatch is open: on the extracted core four of five samples exceed the
+limit, and the path has not been separated yet (see the design notes). The noise figure is
+an estimate from .noise of a baseband equivalent, since ngspice has no periodic noise analysis.
+The model and the sequencer's place-and-route flow are not built yet, so their rows have no
+value. Every open item is listed in `signoff/pending`. The crossings of the corners are in
+`doc/crossed_corners.rst`, and the core's layout is pictured in `doc/core_layout.png`.
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machine and not part of this
 repository. It runs the benches of `signoff/bosun_notch.toml` at the typical, slow_cold and
 fast_hot corners, with fixed-seed mismatch samples where a row asks for them, and holds every
-figure to the locked limits in `signoff/bosun_notch.limits.toml`. Its last line is the verdict,
-and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed
+figure to the locked limits in `signoff/bosun_notch.limits.toml`. `signoff/core.toml` signs off
+the drawn core and its three blocks: DRC, LVS, extraction and the core's own row. The last line
+of each run is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed
 in `signoff/pending`, which CI prints after every run.
 
 ## Use
