@@ -719,7 +719,7 @@ C {lab_pin.sym} 2460 750 0 0 {name=l170 sig_type=std_logic lab=cms}
 C {lab_pin.sym} 2500 780 0 1 {name=l171 sig_type=std_logic lab=co}
 C {lab_pin.sym} 2500 750 0 1 {name=l172 sig_type=std_logic lab=ctail}
 T {40u/2u, 48 uA each side; four times the area
-of 20u/1u, which the ripple over mismatch needs} 2610 740 0 0 0.25 0.25 {}
+of 20u/1u, half the cmfb offset} 2610 740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2480 920 0 0 {name=MC2
 l=2u
 w=40u
@@ -903,9 +903,9 @@ C {lab_pin.sym} 3120 1060 0 1 {name=l211 sig_type=std_logic lab=clx}
 C {lab_pin.sym} 3080 1090 0 0 {name=l212 sig_type=std_logic lab=en}
 C {lab_pin.sym} 3120 1120 0 1 {name=l213 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3120 1090 0 1 {name=l214 sig_type=std_logic lab=vss}
-T {wide: a minimum switch here let the VDDD ripple
-on en move the clamp, and with it each TIA's output
-common mode; opens the clamp when off} 3230 1080 0 0 0.25 0.25 {}
+T {wide, so that the resistance of a switch driven
+at VDDD levels stays out of the clamp; opens
+the clamp when off} 3230 1080 0 0 0.25 0.25 {}
 T {hold} 3660 -220 0 0 0.5 0.5 {}
 C {sg13g2_pr/rppd.sym} 3720 -100 0 0 {name=RHINP
 w=1u
