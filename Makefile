@@ -63,9 +63,11 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout: build/layout/core.gds $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 
+# the kit's PCell library writes its preprocessed modules to the temporary folder under fixed
+# names, so parallel KLayout runs each get a folder of their own
 build/layout/%.gds: layout/%.py
-	@mkdir -p $(@D)
-	$(KLAYOUT) -rd output=$@ -r $<
+	@mkdir -p $(@D) build/tmp/klayout-$*
+	TMPDIR=$(CURDIR)/build/tmp/klayout-$* $(KLAYOUT) -rd output=$@ -r $<
 
 # the core draws its blocks itself, from their scripts
 build/layout/core.gds: $(LAYOUT_BLOCKS:%=layout/%.py)

@@ -42,7 +42,8 @@ cb_rf2 b_c2 0 1n
 itest_p 0 bf_ip dc 0 sin(0 10u 10e6 1.9u 0 0)
 itest_n 0 bf_in dc 0 sin(0 10u 10e6 1.9u 0 180)
 
-.option method=gear reltol=1e-4 xtrtol=7
+* KLU: the same waveforms as the default sparse solver, in less CPU time on the extracted core
+.option klu method=gear reltol=1e-4 xtrtol=7
 .tran 1n 6.9u 1.85u 2n
 
 .control

@@ -30,7 +30,8 @@ cout_in out_in 0 0.5p
 cout_qp out_qp 0 0.5p
 cout_qn out_qn 0 0.5p
 
-.option method=gear reltol=1e-4
+* KLU: the same waveforms as the default sparse solver, in less CPU time on the extracted core
+.option klu method=gear reltol=1e-4
 
 .control
 * rusage after each analysis gives its CPU time to the run-time table

@@ -41,7 +41,8 @@ crf2 cpl2 rf2 1n
 
 .ic v(rf1)={vdd/4} v(rf2)={vdd/4}
 
-.option method=trap reltol=1e-3 trtol=30 chgtol=1e-12
+* KLU: the same waveforms as the default sparse solver, in less CPU time on the extracted core
+.option klu method=trap reltol=1e-3 trtol=30 chgtol=1e-12
 
 .control
 set wr_singlescale

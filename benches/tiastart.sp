@@ -84,7 +84,8 @@ cj_bf_qn j_bf_qn 0 2p
 .ic v(j_bf_ip)={rail*vdd} v(j_bf_in)={rail*vdd} v(j_bf_qp)={rail*vdd} v(j_bf_qn)={rail*vdd}
 .ic v(s_c1)={vdd/4} v(s_c2)={vdd/4} v(a_c1)={vdd/4} v(a_c2)={vdd/4} v(b_c1)={vdd/4} v(b_c2)={vdd/4}
 
-.option method=trap reltol=1e-3 trtol=30 chgtol=1e-12
+* KLU: the same waveforms as the default sparse solver, in less CPU time on the extracted core
+.option klu method=trap reltol=1e-3 trtol=30 chgtol=1e-12
 .tran 1n 0.4u 0 1n
 
 .control

@@ -24,7 +24,8 @@ crf1 cpl1 rf1 1n
 rrf2 0 cpl2 50
 crf2 cpl2 rf2 1n
 
-.option method=gear reltol=1e-4
+* KLU: the same waveforms as the default sparse solver, in less CPU time on the extracted core
+.option klu method=gear reltol=1e-4
 .tran 1n 5.8u 0 5n
 
 .control

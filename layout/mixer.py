@@ -17,10 +17,11 @@ LAYERS = {
 PIN_LAYERS = {"Metal3": (30, 2)}
 LABEL_LAYERS = {"Metal3": (30, 25)}
 
-# switch as the nmos pcell draws it: 16 fingers of 2 um, contact strips on a 0.51 um pitch
-FINGERS = 16
+# switch as the nmos pcell draws it: 24 fingers of 2 um, contact strips on a 0.51 um pitch
+FINGERS = 24
+WIDTH = "48u"
 PITCH = 0.51
-DEVICE_WIDTH = 8.46
+DEVICE_WIDTH = round(FINGERS * PITCH + 0.3, 3)
 DEVICE_HEIGHT = 2.0
 CENTRE = DEVICE_WIDTH / 2
 
@@ -154,7 +155,7 @@ def draw_ring(cell, layout, left, right):
 
 def draw(layout):
     cell = layout.create_cell(CELL)
-    device = layout.create_cell("nmos", "SG13_dev", {"w": "32u", "l": "0.13u", "ng": FINGERS})
+    device = layout.create_cell("nmos", "SG13_dev", {"w": WIDTH, "l": "0.13u", "ng": FINGERS})
     pins = {}
 
     # four switches in a row, centred on the rf node
