@@ -172,10 +172,95 @@ The CMFB at four times its area and the wider MCLS were kept: the first halves t
 the second takes the enable's resistance out of the clamp, and both pass every row, with the
 common-mode loop at 50 degrees or more over the corners and their crossings.
 
-Separating the paths needs the same copies run with a working co-simulation, or as variants
-that signoff runs itself. An LO buffer and mixer alone at 1 GHz, which need no sequencer, put
-adjacent gate pulses above 0.75 V less than 3 ps apart at typical, so the four switches of an
-element come close to conducting in pairs at the top of the LO range.
+The paths were then separated on sample 2 of that run (683 uV), the extracted core with 32 um
+switches and the first LO buffers. Each case is a copy of the signoff run folder of
+``signoff sim signoff/bosun_notch.toml ripple --corner typical``, run by ngspice in that folder
+with signoff's start-up file. The copies keep the folder's link to the sequencer's compiled
+logic, which the deck names by a relative path, and in each of them the slice woke and READY
+rose before the window. A device drawn nominal uses a copy of the kit's lv MOS subcircuit,
+made in the build folder only, that still takes each of its mismatch draws but uses the
+nominal value, so that every other device keeps its draw of the sample; the kit's own switch
+(mm_ok=0) skips the draw and moves every later device's draw. The figure is the ripple
+bench's own (benches/figures.py ripple):
+
+.. list-table::
+   :header-rows: 1
+
+   * - case, sample 2
+     - 0.4 GHz
+     - 0.5 GHz
+     - 1 GHz
+   * - every device draws
+     - 438 uV
+     - 513 uV
+     - 683 uV
+   * - OTAs nominal (switches, LO buffers, network and bias draw)
+     - 390 uV
+     - 466 uV
+     - 635 uV
+   * - switches and LO buffers nominal (OTAs, network and bias draw)
+     - 106 uV
+     - 102 uV
+     - 108 uV
+   * - only the LO buffers draw
+     -
+     -
+     - 635 uV
+   * - only the switches draw
+     -
+     -
+     - 15 uV
+   * - every device draws, the LO buffers on a supply without ripple
+     -
+     -
+     - 23 uV
+   * - every device draws, core and bias on a supply without ripple
+     -
+     -
+     - 663 uV
+   * - every device draws, the VCM divider on a supply without ripple
+     -
+     -
+     - 663 uV
+
+So the ripple reaches the output through VDDD on the LO buffers, and mismatch between the
+buffers' chains turns it into a differential output; the switches' and OTAs' own mismatch adds
+little, and the common mode that the VCM divider passes on (8 mV peak to peak at the output)
+is not the path. The output's static offset in the LO-buffer-only case is 2 mV, while its
+ripple is 1.3 mV peak to peak, far more than the 3% of the supply that a gate drive or a switch
+resistance would follow, which points at the timing of the chains. A likely converter, which
+the runs below fit but no run isolated: the bench's LO source has a fixed swing while the first
+stage's threshold moves with VDDD, so each chain's edges move by the threshold's shift over the
+input slope (which the first stage's own load on the 50 ohm source sets), by an amount that
+differs from chain to chain with mismatch.
+
+The further attempts, on the extracted core at typical over the row's five samples, each a
+``signoff sim signoff/bosun_notch.toml ripple --corner typical`` run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO buffer stages 1 to 4 (NMOS width; each PMOS about twice), switches
+     - five samples
+   * - 0.45, 1.5, 5, 12 um; 32 um switches (before)
+     - 87 to 683 uV, four over 200 uV
+   * - 0.45, 1.5, 7.5, 18 um; 48 um switches
+     - 68 to 568 uV, three over
+   * - 2.4, 4.5, 7.5, 18 um; 48 um switches (kept)
+     - 123 to 311 uV, one over
+   * - 20, 20, 20, 18 um; 48 um switches
+     - 1056 to 2912 uV, five over
+   * - 9.6, 9, 7.5, 18 um; 48 um switches
+     - 353 to 1440 uV, five over
+   * - 2.4, 4.5, 4.5, 18 um (a gap between phases); 48 um switches
+     - 168 to 582 uV, four over
+
+Larger first stages first lowered the ripple, as less mismatch would, and then raised it, as a
+slower input edge would, so the first stages' size cannot close the row alone. The fix at the
+cause is an LO buffer whose timing does not follow VDDD: a supply for the LO buffers that does
+not carry the ripple (a regulator, which changes the architecture and needs its review first)
+or a first stage whose threshold does not follow VDDD. The row stays open in the pending list
+with 311 uV, and the kept sizes are those of the best run.
 
 Operating point of the startup bench
 ------------------------------------
@@ -205,7 +290,7 @@ units from each BF node to ground (30 pF a node, the same differential load as 1
 pair). Six units were chosen against the lowest LO, 400 MHz, where the capacitance's impedance is
 highest. The steer and steer500 benches hold it on the extracted core at every corner (the
 README's results table gives the figures of the CI run), and over five mismatch samples at
-typical the depth at 90 degrees read 25.4 to 26.3 dB (crossed-corner table).
+typical the depth at 90 degrees read 24.8 to 25.2 dB (crossed-corner table).
 
 The same case with the first cut's network, 90 degrees at 500 MHz and typical, read 10.8 dB and
 S11 of -8.9 dB, from a copy of the steer500 run with the first cut's network in place of the
@@ -236,9 +321,26 @@ BF nodes to ground did not move it, as the review expected: with aligned LOs the
 common mode. A first reading of -17.6 dB came from a run with the floating READY node described
 above and is void. The real part comes from the switches, whose resistance at slow_cold (61
 ohm at DC) is half again their typical value, with the LO's edges a larger share of the period
-at 1 GHz. The project row endfire_s11_1g holds it at every corner, with 0.7 dB of margin. Wider
-switches would move it, at the cost of the LO buffers' load and the match at fast_hot, and
-would need the mixer and the core drawn again; that is left for the next change of the mixer.
+at 1 GHz.
+
+The switches are now 48 um (24 fingers of 2 um) in place of 32 um, with the LO buffers' last two
+stages 1.5 times their first size to drive them, and the mixer and the core were drawn again
+(signoff/core.toml passes DRC, LVS, extraction, core_peaking and the layout fault). On the
+extracted core the endfire1g bench read -14.2 dB at slow_cold (73.4 + j6.3 ohm, gain 24.1 dB,
+``signoff sim signoff/bosun_notch.toml endfire1g --corner slow_cold``), before the buffers'
+first stages grew, and -20.3 dB (49.7 + j9.7 ohm) after (``make crossed``); the README's results
+table gives every corner from the CI run. The project
+row endfire_s11_1g stays at every corner. The LO buffers' power at 1 GHz rises with the load:
+the power bench read 11.6 mW at typical against 10.7 mW before.
+
+Parallel layout runs
+--------------------
+
+``make -j8`` on a new clone failed in the mixer and network layouts with a missing file
+(/tmp/via_stack_code_pre.py) in the kit's PCell library. The library writes each preprocessed
+PCell module to the temporary folder under a fixed name and deletes it after loading, so two
+KLayout runs at once remove each other's files. Each layout rule now gives its KLayout run a
+temporary folder of its own (TMPDIR under build/tmp).
 
 Noise by contribution
 ---------------------

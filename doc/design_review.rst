@@ -178,27 +178,31 @@ the extracted core, with its transistor fingers merged, unless marked schematic.
        (typical). The failing case, run from a copy of the steer500 deck with the first cut's
        network: 10.8 dB and -8.9 dB at 90 degrees, 14.6 dB at 45 degrees. After the fix, on the
        extracted core: the results table of the README; over five mismatch samples at typical
-       25.4 to 26.3 dB at 90 degrees (crossed-corner table).
+       24.8 to 25.2 dB at 90 degrees (crossed-corner table).
    * - R11
      - Supply ripple over mismatch was open, and did not follow the output offset alone; it
        grows with the LO frequency.
      - serious
-     - The ripple bench runs at 1 GHz. A gap between adjacent LO phases, the CMFB amplifier at
-       four times its area and a wider CMFB clamp switch were tried; none brought the samples
-       under the limit, and the gap failed the end-fire S11 at 1 GHz and slow_cold, so it was
-       put back. The runs that chose them are void (design notes). No new block, so the
-       architecture is unchanged.
-     - ripple bench, rows supply_ripple and supply_ripple_mismatch; on the extracted core the
-       five samples read 87 to 683 uV, so the row stays open in the pending list
+     - The ripple bench runs at 1 GHz. The paths were separated on the worst sample at 0.4,
+       0.5 and 1 GHz (design notes): the ripple comes through VDDD on the LO buffers (23 uV
+       with the buffers on a supply without ripple, 683 uV with it), turned into a differential
+       output by mismatch between the buffers' chains (635 uV when only the buffers draw, 15 uV
+       when only the switches draw, about 105 uV when only the OTAs, network and bias draw).
+       The buffers' first stages at five and three times their first size brought the worst
+       sample from 568 to 311 uV; larger first stages, a gap between phases, the CMFB at four
+       times its area and the switches as four instances did not help. The fix at the cause,
+       an LO buffer supply or first stage that does not follow VDDD, changes the architecture
+       and is not made yet.
+     - ripple bench, rows supply_ripple and supply_ripple_mismatch; five samples at typical on
+       the extracted core, 123 to 311 uV; the row stays open in the pending list
    * - R12
      - End-fire S11 at 1 GHz and slow_cold read -8.6 dB (108 + j10 ohm).
      - moderate
-     - None yet. The capacitance of R10 does not move it, because with aligned LOs the pairs
-       carry no common mode; the real part comes from the switch resistance at slow_cold.
-       Wider switches would need the mixer and the core drawn again. Kept as project row
-       endfire_s11_1g at every corner.
-     - endfire1g bench on the extracted core: -23.5, -8.7 and -22.6 dB at typical, slow_cold
-       and fast_hot (``make crossed``, LO range runs); the row is met with 0.7 dB of margin
+     - The switches' resistance at slow_cold sets the real part. The switches are 48 um in place
+       of 32 um, with the LO buffers' last two stages 1.5 times their first size, and the
+       mixer and core drawn again. Kept as project row endfire_s11_1g at every corner.
+     - endfire1g bench on the extracted core: -8.7 dB at slow_cold before, -14.2 dB after the
+       switches grew (design notes); every corner in the README's results table
    * - R13
      - The startup bench's operating point converged only through the transient fallback.
      - moderate
