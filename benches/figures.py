@@ -133,7 +133,32 @@ def power(folder, vddd):
 
 
 NOISE_GROUPS = [("source", "onoise_rsrc"), ("switch", "onoise_rsw"), ("feedback", ".xnet_"),
-                ("ota", ".xota_"), ("bias", ".xbias.")]
+                ("ota", ".xota_"), ("ota", ".xxota_"), ("bias", ".xbias.")]
+
+
+def core_resistor_groups(path):
+    """Groups of the extracted core's resistors, which Magic numbers without their block: one with
+    a node inside an OTA (xota_...) belongs to the OTA, any other to the feedback network. Keys are
+    parts of the noise names (.xcore.x13.). No file, as in a run without the drawn core, gives none."""
+    groups = {}
+    if not os.path.isfile(path):
+        return groups
+    inside = False
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                inside = len(words) > 1 and words[1] == "core"
+            elif keyword.startswith(".ends"):
+                inside = False
+            elif inside and keyword.startswith("x") and "rppd" in words:
+                nodes = words[1:words.index("rppd")]
+                block = "ota" if any(node.startswith("xota_") for node in nodes) else "feedback"
+                groups[f".xcore.{keyword}."] = block
+    return groups
 
 
 def noise_parts(path):
@@ -164,10 +189,12 @@ def noise_parts(path):
 def noise(folder, vddd):
     """Shares of the output noise power by group, which must add up to the total."""
     total, parts = noise_parts(os.path.join(folder, "noise_parts.txt"))
+    keys = [(key, group) for key, group in core_resistor_groups(os.path.join(folder, "cells.spice")).items()]
+    keys += [(key, group) for group, key in NOISE_GROUPS]
     power = {group: 0.0 for group, _ in NOISE_GROUPS}
     power["other"] = 0.0
     for name, density in parts.items():
-        group = next((group for group, key in NOISE_GROUPS if key in name), "other")
+        group = next((group for key, group in keys if key in name), "other")
         power[group] += density ** 2
     if abs(sum(power.values()) / total ** 2 - 1) > 0.01:
         raise tone.MeasurementError(f"device noise adds up to {sum(power.values()):.4g}, total {total ** 2:.4g} V^2/Hz")

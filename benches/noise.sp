@@ -10,8 +10,8 @@ bosun-notch noise bench: double-sideband noise figure, an estimate from .noise
 
 * ngspice has no periodic noise analysis: the mixers are held off (LO static, low) and each
 * element is replaced at each BF node by its baseband equivalent, 4 Rs of source in series
-* with 4 Rsw of switch, Rs = 50 ohm and Rsw = 40 ohm (the mixer switch at typical)
-.param rsource=200 rswitch=160
+* with 4 Rsw of switch, Rs = 50 ohm and Rsw = 27.5 ohm (the 48u mixer switch at typical)
+.param rsource=200 rswitch=110
 
 xs rf1 rf2 0 0 0 0 0 0 0 0 out_ip out_in out_qp out_qn bf_ip bf_in bf_qp bf_qn
 + on on 0 vdda vddd 0 slice_analog

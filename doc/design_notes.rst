@@ -350,3 +350,12 @@ the OTAs give 72.3% of the output noise power, the source resistances 12.9%, the
 resistances 10.3% and the feedback resistors 4.5%, for an estimated 8.89 dB. With the first
 cut's network the shares were 71.2, 13.4, 10.7 and 4.7% (8.72 dB). The stretch row of 6 dB would
 need the OTA's input-referred noise roughly halved, which the input pair's current sets.
+
+On the extracted core the breakdown first put 78% under "other": Magic numbers the core's
+resistors without their block, and the merged transistors' names differ from the schematic's.
+The noise bench's post script now reads the run's netlist and gives a core resistor with a node
+inside an OTA to the OTA and any other to the feedback network. The bench's switch resistance
+also follows the 48 um switches (27.5 ohm at typical in place of 40 ohm). With both, the noise
+bench (``signoff sim signoff/bosun_notch.toml noise``, extracted core) reads 8.48, 9.00 and
+8.15 dB at typical, slow_cold and fast_hot, with the OTAs at 74.2%, the sources 14.2%, the
+switches 7.8% and the feedback resistors 3.8% at typical.

@@ -1,10 +1,14 @@
 import math
+import pathlib
+import shutil
 
 import numpy as np
 import pytest
 
 import figures
 import tone
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 VDDD = 1.2
 
@@ -303,6 +307,23 @@ def test_noise_shares(tmp_path, ota, source):
     assert result["noise.source_pct"] == pytest.approx(100 * source ** 2 / total, rel=1e-6)
     assert result["noise.switch_pct"] == pytest.approx(100e-18 / total, rel=1e-6)
     assert result["noise.feedback_pct"] == pytest.approx(100e-18 / total, rel=1e-6)
+    assert result["noise.other_pct"] == 0
+
+
+@pytest.mark.parametrize("ota, feedback", [(3e-9, 1e-9), (1e-9, 3e-9)])
+def test_noise_shares_extracted_core(tmp_path, ota, feedback):
+    shutil.copy(CASES / "noise" / "cells.spice", tmp_path / "cells.spice")
+    densities = {"onoise_rsrc1_ip": 1e-9,
+                 "onoise_n.xs.xcore.xxota_i_xm1a.nsg13_lv_pmos": ota,
+                 "onoise_n.xs.xcore.x13.nr1": 2e-9,
+                 "onoise_n.xs.xcore.x130.nr1": feedback,
+                 "onoise_n.xs.xcore.x7.nr1": feedback}
+    noise_parts_file(tmp_path / "noise_parts.txt", densities)
+    result = figures.noise(str(tmp_path), VDDD)
+    total = 1e-18 + ota ** 2 + 4e-18 + 2 * feedback ** 2
+    assert result["noise.ota_pct"] == pytest.approx(100 * (ota ** 2 + 4e-18) / total, rel=1e-6)
+    assert result["noise.feedback_pct"] == pytest.approx(100 * 2 * feedback ** 2 / total, rel=1e-6)
+    assert result["noise.source_pct"] == pytest.approx(100e-18 / total, rel=1e-6)
     assert result["noise.other_pct"] == 0
 
 
