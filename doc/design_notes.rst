@@ -228,11 +228,12 @@ buffers' chains turns it into a differential output; the switches' and OTAs' own
 little, and the common mode that the VCM divider passes on (8 mV peak to peak at the output)
 is not the path. The output's static offset in the LO-buffer-only case is 2 mV, while its
 ripple is 1.3 mV peak to peak, far more than the 3% of the supply that a gate drive or a switch
-resistance would follow, which points at the timing of the chains. A likely converter, which
-the runs below fit but no run isolated: the bench's LO source has a fixed swing while the first
-stage's threshold moves with VDDD, so each chain's edges move by the threshold's shift over the
-input slope (which the first stage's own load on the 50 ohm source sets), by an amount that
-differs from chain to chain with mismatch.
+resistance would follow, which points at the timing of the chains. The input of the chains
+is not the converter. On the worst sample of the kept design (311 uV, sample 1 of the CI run,
+copies of its run folder as above), an LO source whose swing follows VDDD with its ripple read
+369 uV, and LO sources behind 5 ohm in place of 50 ohm, for sharper edges at the first stage,
+read 294 uV. What is left is the chains' own delay, whose change with VDDD differs from chain to
+chain with mismatch.
 
 The further attempts, on the extracted core at typical over the row's five samples, each a
 ``signoff sim signoff/bosun_notch.toml ripple --corner typical`` run:
@@ -255,12 +256,12 @@ The further attempts, on the extracted core at typical over the row's five sampl
    * - 2.4, 4.5, 4.5, 18 um (a gap between phases); 48 um switches
      - 168 to 582 uV, four over
 
-Larger first stages first lowered the ripple, as less mismatch would, and then raised it, as a
-slower input edge would, so the first stages' size cannot close the row alone. The fix at the
-cause is an LO buffer whose timing does not follow VDDD: a supply for the LO buffers that does
-not carry the ripple (a regulator, which changes the architecture and needs its review first)
-or a first stage whose threshold does not follow VDDD. The row stays open in the pending list
-with 311 uV, and the kept sizes are those of the best run.
+Larger first stages first lowered the ripple, as less mismatch would, and then raised it, which
+the sharper input edges above do not explain; the first stages' size did not close the row. The
+fix at the cause is an LO buffer whose timing does not follow VDDD, which needs a supply for the
+LO buffers that does not carry the ripple (a regulator, which changes the architecture and needs
+its review first). The row stays open in the pending list with 311 uV, and the kept sizes are
+those of the best run.
 
 Operating point of the startup bench
 ------------------------------------
@@ -329,9 +330,10 @@ stages 1.5 times their first size to drive them, and the mixer and the core were
 extracted core the endfire1g bench read -14.2 dB at slow_cold (73.4 + j6.3 ohm, gain 24.1 dB,
 ``signoff sim signoff/bosun_notch.toml endfire1g --corner slow_cold``), before the buffers'
 first stages grew, and -20.3 dB (49.7 + j9.7 ohm) after (``make crossed``); the README's results
-table gives every corner from the CI run. The project
-row endfire_s11_1g stays at every corner. The LO buffers' power at 1 GHz rises with the load:
-the power bench read 11.6 mW at typical against 10.7 mW before.
+table gives every corner from the CI run. The project row endfire_s11_1g stays at every corner.
+The weakest corner is now fast_hot, with the port under 50 ohm (-14.0 dB, 33.8 + j4.1 ohm). The
+LO buffers' power at 1 GHz rises with the load: the power bench read 11.6 mW at typical against
+10.7 mW before.
 
 Parallel layout runs
 --------------------

@@ -5,8 +5,8 @@ The slice plan was reviewed before design work began, independently of its writi
 below names a failing case, its severity, the fix taken into the plan, and the test or run that
 covers it now. Findings R1 to R9 come from the first review and S1 to S4 from a second reading of
 the plan. The results column gives what the named run printed in the CI run of the drawn core
-(the README's results table), except the handoff figures, which come from the first cut on the
-schematic; a run that has not been made yet is marked so.
+(the README's results table), except the handoff figures, which come from ``make handoff`` at
+typical on the extracted core, outside CI; a run that has not been made yet is marked so.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ schematic; a run that has not been made yet is marked so.
      - serious
      - The input impedance is budgeted as a complex number. Its real part comes from the switch,
        so Rsw is about 30 to 40 ohm (W = 32 um) and the OTA's unity-gain frequency about 300 MHz.
-     - notch bench, figure notch.s11_db at typical, slow_cold and fast_hot; -24.2, -11.1 and -26.5 dB at typical, slow_cold and fast_hot (limit -8 dB)
+     - notch bench, figure notch.s11_db at typical, slow_cold and fast_hot; -18.2, -20.0 and -13.5 dB at typical, slow_cold and fast_hot (limit -8 dB), with the 48 um switches of R12
    * - R2
      - The model's mixer written as 0.90 of the port voltage reads 6 to 9 dB low.
      - moderate
@@ -65,20 +65,20 @@ schematic; a run that has not been made yet is marked so.
      - serious
      - CLK is gated with PD at the pin.
      - powerdown bench at fast_hot, CLK running, LO low, sequencer as kit-cell transistors;
-       2.06 uA at fast_hot (limit 5 uA)
+       2.72 uA at fast_hot (limit 5 uA)
    * - R9
      - The CI run time was under-counted.
      - serious
      - LO static in the wakeup bench, the sequencer as RTL in the slice benches, five mismatch
        samples, CPU time measured per bench.
-     - CPU time table in the run-time document; 45 minutes of wall time for the whole of .ci/run on 8 cores, and 320 CPU minutes of ngspice, over the 30-minute target
+     - CPU time table in the run-time document; the whole of .ci/run took 21.6 minutes on 8 cores with 146 CPU minutes of ngspice, and 75.4 minutes held to 2 cores (targets 30 minutes and two hours)
    * - S1
      - A slice that wakes or sleeps ties the shared BF nodes of the slice that serves them to
        VCM through its hold switches.
      - serious
      - The hold closes only while the slice's own OTA is on (bias_en and its accepted OTA_EN)
        and cm_en is low; in power-down and with OTA_EN low the switches are open.
-     - sequencer bench (hold never high with OTA_EN low or PD high); no failures; the handoff bench (make handoff, typical) reads a change of -0.0001 dB in the serving slice's output while the other slice wakes
+     - sequencer bench (hold never high with OTA_EN low or PD high); no failures; the handoff bench (make handoff, typical) reads a change of -0.00014 dB in the serving slice's output while the other slice wakes
    * - S2
      - With outputs and BF at VDDA the input pair is off and a CMFB that only turns the output
        PMOS off cannot pull the outputs down.
@@ -91,13 +91,13 @@ schematic; a run that has not been made yet is marked so.
      - moderate
      - The powerdown bench runs the sequencer's synthesised netlist as kit-cell transistors,
        clock gate included.
-     - powerdown bench; 2.06 uA at fast_hot; in the first cut a separate run of the sequencer's gate netlist alone drew 0.53 uA there with CLK running
+     - powerdown bench; 2.72 uA at fast_hot; in the first cut a separate run of the sequencer's gate netlist alone drew 0.53 uA there with CLK running
    * - S4
      - After an OTA_EN change READY can rise with the hold still closed.
      - moderate
      - After the last change cm_en stays low for 12 clocks and READY follows 16 clocks after
        cm_en, as at wake-up.
-     - sequencer bench (OTA_EN changes in every phase); no failures; in the handoff bench the new slice's output common mode at READY lies within 0.002 mV of its final value
+     - sequencer bench (OTA_EN changes in every phase); no failures; in the handoff bench the new slice's output common mode at READY lies within 0.04 mV of its final value
 
 Review of the changes
 ---------------------
@@ -191,8 +191,8 @@ the extracted core, with its transistor fingers merged, unless marked schematic.
        The buffers' first stages at five and three times their first size brought the worst
        sample from 568 to 311 uV; larger first stages, a gap between phases, the CMFB at four
        times its area and the switches as four instances did not help. The fix at the cause,
-       an LO buffer supply or first stage that does not follow VDDD, changes the architecture
-       and is not made yet.
+       an LO buffer supply that does not carry the ripple, changes the architecture and is not
+       made yet.
      - ripple bench, rows supply_ripple and supply_ripple_mismatch; five samples at typical on
        the extracted core, 123 to 311 uV; the row stays open in the pending list
    * - R12
@@ -201,8 +201,9 @@ the extracted core, with its transistor fingers merged, unless marked schematic.
      - The switches' resistance at slow_cold sets the real part. The switches are 48 um in place
        of 32 um, with the LO buffers' last two stages 1.5 times their first size, and the
        mixer and core drawn again. Kept as project row endfire_s11_1g at every corner.
-     - endfire1g bench on the extracted core: -8.7 dB at slow_cold before, -14.2 dB after the
-       switches grew (design notes); every corner in the README's results table
+     - endfire1g bench on the extracted core: -8.7 dB at slow_cold before, -20.3 dB after (with
+       the LO buffers' larger first stages of R11); -19.5, -20.3 and -14.0 dB at typical,
+       slow_cold and fast_hot in the CI run
    * - R13
      - The startup bench's operating point converged only through the transient fallback.
      - moderate

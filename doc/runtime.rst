@@ -24,14 +24,20 @@ ground (``tools/merge_fingers.py``) it took 159 s, against 107 s for the schemat
 same conditions (``signoff sim`` at typical, a loaded machine, so the three are comparable with
 each other only).
 
-The whole of ``.ci/run`` took 45 minutes of wall time, and its ngspice runs 320 minutes
-of CPU time, over the target of 30 minutes on 8 cores. On a 2-core machine the CPU time sets the
-wall time, about 160 minutes, which is over the two hours that CI allows there. The
-ripple bench's eight runs at 1 GHz take 112 CPU minutes and the notch bench's eighteen
-63. Cutting their cost without cutting their rows or samples is open (the window of the
-ripple bench must hold a whole period of 1 MHz, and a fit over half a period read up to 60%
-away from the whole-period figure on some samples).
+Every transient bench selects ngspice's KLU solver (``.option klu``). On a copy of the nominal
+ripple run cut at 2.25 us, KLU gave the same output waveforms (within 1e-10 V) in 84 s of
+analysis against 103 s with the default solver, both on the same loaded machine. The noise bench
+keeps the default solver, because KLU breaks .noise.
 
-The handoff bench is not part of that run. It joins two slices and runs one sequencer as its gate
-netlist with the gear method, and is run by ``make handoff`` at typical alone; it has not been
-run on the extracted core.
+The whole of ``.ci/run`` on a clean clone took 21.6 minutes of wall time on the 8-core machine
+(1297 s, commit of the noise breakdown on the extracted core), and its ngspice runs 146 minutes
+of CPU time; the ripple bench's eight runs take 48 of them and the notch bench's eighteen 30.
+The run before KLU, with 32 um switches and the first LO buffers, had taken 45 minutes and 320
+CPU minutes. The two runs differ in design and in machine load as well as in the solver, and the
+share of each was not separated; the side-by-side copy above gives the solver's share on one
+deck. On 2 cores the CPU time sets the wall time: ``.ci/run`` on a clean clone of the same
+commit, held to two cores with ``taskset -c 0,1``, took 75.4 minutes (4525 s) and gave the same figures.
+
+The handoff bench is not part of these runs. It joins two slices and runs one sequencer as its gate
+netlist with the gear method, and is run by ``make handoff`` at typical alone. On the extracted
+core it took 581 s of analysis (held to two cores beside the two-core CI run).

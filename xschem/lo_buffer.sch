@@ -51,7 +51,7 @@ C {lab_pin.sym} -180 70 2 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 40 2 0 {name=l18 sig_type=std_logic lab=vss}
 T {five times the first cut: less skew between chains,
 whose change with VDDD made the ripple; four times
-more slowed the input edge and raised it} -260 85 0 0 0.25 0.25 {}
+more raised it again} -260 85 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -100 0 0 {name=Mp2_0
 l=0.13u
 w=9u

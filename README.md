@@ -30,7 +30,7 @@ probes, which need the schematic OTA and network, and the core's own row, core_p
 the loops of the extracted core.
 
 The figures come from the runs of `signoff run` on `signoff/bosun_notch.toml` and
-`signoff/core.toml` that `.ci/run` made on a clean clone, 45 minutes on 8 cores, ending SIGNOFF OPEN and SIGNOFF PASS. Each cell is the worst
+`signoff/core.toml` that `.ci/run` made on a clean clone, 22 minutes on 8 cores, ending SIGNOFF OPEN and SIGNOFF PASS. Each cell is the worst
 run at that corner, mismatch samples included where the row draws them, and an empty cell is a
 corner that the row does not use. The source column is the netlist label that signoff writes
 for each row: it reads schematic for the rows of the slice configuration, whose LO buffers, bias
@@ -42,36 +42,38 @@ core_peaking are the project's.
 
 | row | figure | limit | source | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| notch_depth | notch.depth_db | at least 20 dB | schematic | 44.14 | 34.73 | 37.5 |
-| endfire_gain | notch.gain_db | at least 20 dB | schematic | 24.88 | 23.23 | 23.7 |
-| endfire_s11 | notch.s11_db | at most -8 dB | schematic | -24.19 | -11.09 | -26.48 |
-| supply_ripple | ripple.output_uv | at most 200 uV | schematic | 0.2723 | 0.2515 | 0.223 |
-| supply_ripple_mismatch | ripple.output_uv | at most 200 uV | schematic | 683.1 |  |  |
+| notch_depth | notch.depth_db | at least 20 dB | schematic | 50.83 | 45.39 | 52.24 |
+| endfire_gain | notch.gain_db | at least 20 dB | schematic | 25.63 | 25.74 | 25.35 |
+| endfire_s11 | notch.s11_db | at most -8 dB | schematic | -18.21 | -20.03 | -13.47 |
+| supply_ripple | ripple.output_uv | at most 200 uV | schematic | 0.3184 | 0.343 | 0.2671 |
+| supply_ripple_mismatch | ripple.output_uv | at most 200 uV | schematic | 310.9 |  |  |
 | wakeup_time | wakeup.time_us | at most 2 us | schematic | 1.561 | 1.561 | 1.561 |
-| powerdown_current | powerdown.current_ua | at most 5 uA | schematic |  |  | 2.057 |
-| active_power | power.total_mw | at most 24 mW | schematic | 10.72 |  |  |
-| noise_figure (stretch) | noise.nf_dsb_db | at most 6 dB | schematic | 8.901 | 9.415 | 8.578 |
+| powerdown_current | powerdown.current_ua | at most 5 uA | schematic |  |  | 2.718 |
+| active_power | power.total_mw | at most 24 mW | schematic | 11.58 |  |  |
+| noise_figure (stretch) | noise.nf_dsb_db | at most 6 dB | schematic | 8.481 | 9.003 | 8.149 |
 | model_gain_error | model.gain_error_db | at most 1 dB | none | no value |  |  |
-| function_typical | slice.function_db | at least 20 dB | schematic | 24.88 |  |  |
-| function_corners | slice.function_db | at least 20 dB | schematic | 24.88 | 23.22 | 23.7 |
-| ota_stability_dm | stability.dm_margin_deg | at least 45 deg | schematic | 59.55 | 53.88 | 63.09 |
+| function_typical | slice.function_db | at least 20 dB | schematic | 25.63 |  |  |
+| function_corners | slice.function_db | at least 20 dB | schematic | 25.63 | 25.73 | 25.36 |
+| ota_stability_dm | stability.dm_margin_deg | at least 45 deg | schematic | 59.54 | 53.88 | 63.08 |
 | ota_stability_cm | stability.cm_margin_deg | at least 45 deg | schematic | 55.25 | 57.67 | 55.67 |
 | tia_startup | tiastart.settle_us | at most 0.8 us | schematic | 0.322 | 0.398 | 0.246 |
-| bias_startup_time | startup.time_us | at most 1 us | schematic | 0.03358 | 0.04043 | 0.03155 |
+| bias_startup_time | startup.time_us | at most 1 us | schematic | 0.03358 | 0.04045 | 0.03155 |
 | bias_startup_ramp | startup.ramp_ratio | 0.99 to 1.01 | schematic | 1 | 1 | 1 |
 | sequencer_bench | sequencer.failures | at most 0 | configured | 0 |  |  |
 | sequencer_setup | flow.setup_slack_ns | at least 0 ns | none | no value |  |  |
 | sequencer_hold | flow.hold_slack_ns | at least 0 ns | none | no value |  |  |
 | sequencer_route | flow.route_violations | at most 0 | none | no value |  |  |
-| steered_depth | steer.depth_db | at least 20 dB | schematic | 25.93 | 29.26 | 25.36 |
-| steered_s11 | steer.s11_db | at most -8 dB | schematic | -23.08 | -10.61 | -23.32 |
-| steered_depth_500 | steer500.depth_db | at least 20 dB | schematic | 27.78 |  |  |
-| steered_s11_500 | steer500.s11_db | at most -8 dB | schematic | -23.07 |  |  |
-| endfire_s11_1g | endfire1g.s11_db | at most -8 dB | schematic | -23.52 | -8.718 | -22.58 |
-| core_peaking | coreac.peaking_db | at most 2 dB | extracted | 0.8827 | 0.4477 | 1.6 |
+| steered_depth | steer.depth_db | at least 20 dB | schematic | 25.08 | 26.01 | 23.39 |
+| steered_s11 | steer.s11_db | at most -8 dB | schematic | -18.72 | -20.26 | -15.18 |
+| steered_depth_500 | steer500.depth_db | at least 20 dB | schematic | 26.97 |  |  |
+| steered_s11_500 | steer500.s11_db | at most -8 dB | schematic | -18.11 |  |  |
+| endfire_s11_1g | endfire1g.s11_db | at most -8 dB | schematic | -19.45 | -20.29 | -13.99 |
+| core_peaking | coreac.peaking_db | at most 2 dB | extracted | 0.885 | 0.4495 | 1.603 |
 
-Supply ripple over mismatch is open: on the extracted core four of five samples exceed the
-limit, and the path has not been separated yet (see the design notes). The noise figure is
+Supply ripple over mismatch is open: on the extracted core one of five samples exceeds the
+limit (311 uV). The ripple comes through VDDD on the LO buffers, turned into a differential
+output by mismatch between their chains, and the design notes give the separating runs and
+the attempts. The noise figure is
 an estimate from .noise of a baseband equivalent, since ngspice has no periodic noise analysis.
 The model and the sequencer's place-and-route flow are not built yet, so their rows have no
 value. Every open item is listed in `signoff/pending`. The crossings of the corners are in
