@@ -13,7 +13,8 @@ The plan sized the switches for about 30 ohm. With W = 32 um and L = 0.13 um the
 40 ohm at typical, 61 ohm at slow_cold and 33 ohm at fast_hot (DC runs at Vgs = VDDD - 0.3 V).
 A wider switch would bring typical to 30 ohm but fast_hot to about 24 ohm, where the real part of
 the end-fire input is lowest. The 32 um switch was kept, because the notch bench reads the
-end-fire S11 at -25 dB at typical with this switch.
+end-fire S11 at -25 dB at typical with this switch. It was later widened to 48 um for the match
+at 1 GHz and slow_cold (see "End-fire match at 1 GHz").
 
 Bias leakage in power-down
 --------------------------
@@ -331,9 +332,11 @@ extracted core the endfire1g bench read -14.2 dB at slow_cold (73.4 + j6.3 ohm, 
 ``signoff sim signoff/bosun_notch.toml endfire1g --corner slow_cold``), before the buffers'
 first stages grew, and -20.3 dB (49.7 + j9.7 ohm) after (``make crossed``); the README's results
 table gives every corner from the CI run. The project row endfire_s11_1g stays at every corner.
-The weakest corner is now fast_hot, with the port under 50 ohm (-14.0 dB, 33.8 + j4.1 ohm). The
-LO buffers' power at 1 GHz rises with the load: the power bench read 11.6 mW at typical against
-10.7 mW before.
+The weakest corner is now fast_hot, with the port under 50 ohm (-14.0 dB, 33.8 + j4.1 ohm, in
+``make crossed`` and the CI run). The
+LO buffers' power at 1 GHz rises with the load: the power bench on the extracted core
+(``signoff sim signoff/bosun_notch.toml power --corner typical``, and the CI run in the README)
+read 11.6 mW at typical, against 10.7 mW in the CI run before the change.
 
 Parallel layout runs
 --------------------
@@ -353,11 +356,13 @@ resistances 10.3% and the feedback resistors 4.5%, for an estimated 8.89 dB. Wit
 cut's network the shares were 71.2, 13.4, 10.7 and 4.7% (8.72 dB). The stretch row of 6 dB would
 need the OTA's input-referred noise roughly halved, which the input pair's current sets.
 
-On the extracted core the breakdown first put 78% under "other": Magic numbers the core's
-resistors without their block, and the merged transistors' names differ from the schematic's.
+On the extracted core the breakdown first put 78% under "other" (noise bench at typical, before
+this change): Magic numbers the core's resistors without their block, and the merged
+transistors' names differ from the schematic's.
 The noise bench's post script now reads the run's netlist and gives a core resistor with a node
 inside an OTA to the OTA and any other to the feedback network. The bench's switch resistance
-also follows the 48 um switches (27.5 ohm at typical in place of 40 ohm). With both, the noise
+also follows the 48 um switches (27.5 ohm at typical in place of 40 ohm; a DC run of the
+schematic switch at typical, Vgs = VDDD - 0.3 V, reads 27.4 ohm). With both, the noise
 bench (``signoff sim signoff/bosun_notch.toml noise``, extracted core) reads 8.48, 9.00 and
 8.15 dB at typical, slow_cold and fast_hot, with the OTAs at 74.2%, the sources 14.2%, the
 switches 7.8% and the feedback resistors 3.8% at typical.

@@ -22,7 +22,8 @@ typical on the extracted core, outside CI; a run that has not been made yet is m
        the four-phase factor 2/pi^2 and the harmonic shunt the port reads about -6.6 dB.
      - serious
      - The input impedance is budgeted as a complex number. Its real part comes from the switch,
-       so Rsw is about 30 to 40 ohm (W = 32 um) and the OTA's unity-gain frequency about 300 MHz.
+       so Rsw is about 30 to 40 ohm (W = 32 um, 48 um since R12) and the OTA's unity-gain
+       frequency about 300 MHz.
      - notch bench, figure notch.s11_db at typical, slow_cold and fast_hot; -18.2, -20.0 and -13.5 dB at typical, slow_cold and fast_hot (limit -8 dB), with the 48 um switches of R12
    * - R2
      - The model's mixer written as 0.90 of the port voltage reads 6 to 9 dB low.

@@ -25,7 +25,7 @@ same conditions (``signoff sim`` at typical, a loaded machine, so the three are 
 each other only).
 
 Every transient bench selects ngspice's KLU solver (``.option klu``). On a copy of the nominal
-ripple run cut at 2.25 us, KLU gave the same output waveforms (within 1e-10 V) in 84 s of
+ripple run at typical (extracted core, 32 um switches) cut at 2.25 us, KLU gave the same output waveforms (within 1e-10 V) in 84 s of
 analysis against 103 s with the default solver, both on the same loaded machine. The noise bench
 keeps the default solver, because KLU breaks .noise.
 
