@@ -13,10 +13,11 @@ all: cells layout extracted
 setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch >/dev/null
-	python3 -m pip install -q --disable-pip-version-check numpy pytest
-	@for tool in ngspice xschem iverilog vvp yosys signoff; do \
+	python3 -m pip install -q --disable-pip-version-check numpy pytest matplotlib
+	@for tool in ngspice xschem iverilog vvp yosys verilator c++ openroad klayout signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
+	@test -f $(FLOW_HOME)/Makefile || { echo "missing flow: $(FLOW_HOME)"; exit 1; }
 
 # main job: the slice at the typical corner, printing its figures
 slice: all
@@ -36,6 +37,20 @@ crossed: all
 	signoff sim sweeps/crossed.toml endfire400 endfire1g --corner typical,slow_cold,fast_hot --samples 0 \
 	  --out build/signoff/crossed_lo_range
 	signoff sim sweeps/crossed.toml steer --corner typical --out build/signoff/crossed_steer_samples
+
+# the datasheet's curves at typical, outside CI: the end-fire figures across the LO range, the
+# wake-up waveform and the model's angle sweeps, plotted into doc/ with the numbers behind each plot
+.PHONY: datasheet-curves
+DATASHEET_LO := 400e6,500e6,600e6,700e6,800e6,900e6,1e9
+datasheet-curves: all
+	signoff sim sweeps/datasheet.toml endfire_lo --corner typical --at lo_freq=$(DATASHEET_LO) -j 3 \
+	  --out build/signoff/datasheet_endfire
+	signoff sim signoff/bosun_notch.toml wakeup --corner typical --out build/signoff/datasheet_wakeup
+	signoff sim signoff/bosun_notch.toml model --corner typical --out build/signoff/datasheet_model
+	python3 tools/datasheet_plots.py endfire build/signoff/datasheet_endfire doc/endfire_lo_range.png
+	python3 tools/datasheet_plots.py wakeup build/signoff/datasheet_wakeup doc/wakeup.png
+	python3 tools/datasheet_plots.py angle build/signoff/datasheet_model doc/model_angle.png
+	python3 tools/datasheet_plots.py steered build/signoff/datasheet_model doc/steered_notch.png
 
 # measurement tests, then every configuration whole
 test: all
@@ -95,7 +110,7 @@ all: sequencer
 
 sequencer: sequencer-cosim sequencer-gates
 
-build/sequencer/sequencer_tb.vvp: $(SEQUENCER_RTL) tb/sequencer_tb.sv
+build/sequencer/sequencer_tb.vvp: $(SEQUENCER_RTL) model/settling.sv tb/sequencer_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s sequencer_tb -o $@ $^
 
@@ -131,3 +146,38 @@ build/sequencer/sequencer_gates.spice: $(SEQUENCER_RTL) synth/sequencer.tcl synt
 	mv $@.tmp $@
 
 sequencer-gates: build/sequencer/sequencer_gates.spice
+
+# sequencer through the kit's OpenROAD flow
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := $(CURDIR)/build/flow
+FLOW_FILES := flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl \
+  flow/post_cts.tcl
+FLOW_DESIGN := ihp-sg13g2/sequencer/base
+
+# The flow shares the machine, so OpenROAD gets two threads and the steps run one at a time.
+# Yosys and KLayout write into HOME, and the GUI that draws the final pictures wants a runtime
+# folder in /tmp, so both are kept under the build folder.
+FLOW_MAKE = HOME=$(FLOW_WORK)/home XDG_RUNTIME_DIR=$(FLOW_WORK)/runtime \
+  $(MAKE) -j1 --no-print-directory -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile \
+  DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) FLOW_VARIANT=base NUM_CORES=2
+
+.PHONY: flow flow-bench
+
+flow: $(FLOW_WORK)/flow.done
+
+# the flow does not track its configuration, so a change starts it afresh
+$(FLOW_WORK)/flow.done: $(SEQUENCER_RTL) $(FLOW_FILES)
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)/home
+	mkdir -p -m 700 $(FLOW_WORK)/runtime
+	$(FLOW_MAKE) > $(FLOW_WORK)/flow.log 2>&1 || \
+	  { tail -n 20 $(FLOW_WORK)/flow.log; echo "flow failed, log in $(FLOW_WORK)/flow.log"; exit 1; }
+	touch $@
+
+flow-bench: $(FLOW_WORK)/flow.done flow/slacks.tcl flow/figures.py
+	rm -f $(FLOW_WORK)/reports/$(FLOW_DESIGN)/6_slacks.txt
+	$(FLOW_MAKE) run RUN_SCRIPT=$(CURDIR)/flow/slacks.tcl RUN_LOG_NAME_STEM=6_slacks \
+	  > $(FLOW_WORK)/slacks.log 2>&1 || \
+	  { tail -n 20 $(FLOW_WORK)/slacks.log; echo "timing of the routed sequencer failed"; exit 1; }
+	python3 flow/figures.py $(FLOW_WORK)/reports/$(FLOW_DESIGN)/6_slacks.txt \
+	  $(FLOW_WORK)/logs/$(FLOW_DESIGN)/5_2_route.json

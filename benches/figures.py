@@ -90,6 +90,17 @@ def steer(folder, lo_hz, lags):
     return {"depth_db": min(runs["depth_db"]), "gain_db": min(runs["gain_db"]), "s11_db": max(runs["s11_db"])}
 
 
+def swept_lo_hz():
+    """LO frequency of a run that signoff sweeps with --at lo_freq=..."""
+    text = os.environ.get("SIGNOFF_LO_FREQ")
+    if text is None:
+        raise tone.MeasurementError("no SIGNOFF_LO_FREQ; run the bench with --at lo_freq=...")
+    try:
+        return float(text)
+    except ValueError:
+        raise tone.MeasurementError(f"SIGNOFF_LO_FREQ is not a number: {text[:40]}")
+
+
 def named(bench, figures):
     return {f"{bench}.{name}": value for name, value in figures.items()}
 
@@ -228,8 +239,14 @@ def settled_after(time, traces, start, reference_time, tolerance, period, step):
     return settle
 
 
+WAKEUP_RELEASE = 50e-9
+WAKEUP_REFERENCE = 4e-6
+WAKEUP_TOLERANCE = 0.01
+WAKEUP_STEP = 10e-9
+
+
 def wakeup(folder, vddd):
-    release = 50e-9
+    release = WAKEUP_RELEASE
     columns = tone.read_wrdata(os.path.join(folder, "wakeup.txt"),
                                ["time", *OUTPUTS, "v(ready)", "bias_i"])
     time = columns["time"]
@@ -237,7 +254,7 @@ def wakeup(folder, vddd):
     common_i = (columns["v(out_ip)"] + columns["v(out_in)"]) / 2
     common_q = (columns["v(out_qp)"] + columns["v(out_qn)"]) / 2
     traces = [columns["bias_i"], common_i, common_q]
-    settle = settled_after(time, traces, ready, ready + 4e-6, 0.01, 1 / CLOCK_HZ, 10e-9)
+    settle = settled_after(time, traces, ready, ready + WAKEUP_REFERENCE, WAKEUP_TOLERANCE, 1 / CLOCK_HZ, WAKEUP_STEP)
     return {"wakeup.time_us": 1e6 * (settle - release)}
 
 
@@ -314,6 +331,7 @@ BENCHES = {"steer": lambda folder, vddd: named("steer", steer(folder, 400e6, (45
            "steer500": lambda folder, vddd: named("steer500", steer(folder, 500e6, (45, 90))),
            "endfire1g": lambda folder, vddd: named("endfire1g", steer(folder, 1e9, (0,))),
            "endfire400": lambda folder, vddd: named("endfire400", steer(folder, 400e6, (0,))),
+           "endfire_lo": lambda folder, vddd: named("endfire_lo", steer(folder, swept_lo_hz(), (0,))),
            "noise": noise,
            "handoff": handoff, "notch": notch, "slice": slice_function, "ripple": ripple, "power": power,
            "wakeup": wakeup, "tiastart": tiastart}

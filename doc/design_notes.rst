@@ -366,3 +366,49 @@ schematic switch at typical, Vgs = VDDD - 0.3 V, reads 27.4 ohm). With both, the
 bench (``signoff sim signoff/bosun_notch.toml noise``, extracted core) reads 8.48, 9.00 and
 8.15 dB at typical, slow_cold and fast_hot, with the OTAs at 74.2%, the sources 14.2%, the
 switches 7.8% and the feedback resistors 3.8% at typical.
+
+Model fit of the OTA
+--------------------
+
+The model takes the OTA's gain and two poles from the ratio of the differential output to the
+differential BF voltage, with 1 A injected into the BF pair of the extracted core. That ratio is
+not a two-pole response: at typical its real part at 10 MHz is above what any pair of real
+poles allows, because the current through CF reaches the output at high frequency. A fit of
+1/A as a second-order polynomial in s, weighted to equal relative error over 0.1 to 100 MHz,
+gives 93.8, 4.05 MHz and 651 MHz and reads 8.8% high in magnitude at 10 MHz; a fit up to 30 MHz
+gives a negative second-order term and no poles at all, so the band stays at 100 MHz. Against
+the measured ratio at 10 MHz the fitted one moves the model's end-fire gain by about 0.07 dB
+(block runs of the model bench at typical, evaluated with both).
+
+Model against the transistors
+-----------------------------
+
+The first model run at typical (``signoff sim signoff/bosun_notch.toml model``) read the
+end-fire gain 0.61 dB above the transistors (26.24 against 25.63 dB), with 0.05 and 0.21 dB at
+slow_cold and fast_hot, inside the limit of 1 dB. Its end-fire S11 is worse than the
+transistors' (-13.5 against -18.2 dB at typical, port at 36 + j9 ohm against 41 + j6 ohm). The
+model takes the BF nodes as constant over an LO period, and the node's time constant through the
+switch and source is about 2.6 ns against an LO period of 2 ns; no run has separated the two
+further. The steered depth at 90 degrees and 400 MHz agrees within 0.31, 1.19 and 0.85 dB.
+
+The LO duty is read at the gates half-way between the switch's source level (VCM) and VDDD,
+where half of the full overdrive is reached; at typical it is 0.251 at 400 MHz and 0.253 at
+1 GHz. A gate transient at 500 MHz at typical reads 0.255 at VDDD/2 and 0.252 at the level
+used, so the choice moves the duty by about 1%.
+
+Model fault
+-----------
+
+The planted fault that moves the model takes the last inverter of the 90 degree LO chain from
+the second stage, so that the 90 degree gates are high for three quarters of the period. With
+it applied to a copy, the model bench at typical fits a duty of 0.376 and a switch resistance of
+6.2 ohm (the 90 degree switch is on with the LO held low) and prints an end-fire gain of
+30.17 dB in place of 26.24 dB, while the transistors read 18.06 dB in the notch bench, below the
+endfire_gain limit of 20 dB, which is the row that the fault entry names.
+
+Sequencer flow
+--------------
+
+The stock power grid of the flow needs a core at least 54 um wide for its TopMetal straps, so
+at 30% utilisation the grid step stopped with PDN-0185; the sequencer is placed at 25%, which
+gives a 96 um square die with the stock ring margins. The flow runs with two threads.

@@ -29,7 +29,10 @@ typical on the extracted core, outside CI; a run that has not been made yet is m
      - The model's mixer written as 0.90 of the port voltage reads 6 to 9 dB low.
      - moderate
      - The mixer is 0.90 of the open-circuit amplitude behind 4(Rs + Rsw).
-     - model row model_gain_error; the model is not built yet and stands in signoff/pending
+     - model test against the hand value (tests/test_model_bench.py, an ideal TIA with RF of
+       1 kohm and Rsw of 27.5 ohm gives 20 log(1.8 RF / (Rs + Rsw)) = 27.3 dB within 0.01 dB);
+       model bench, row model_gain_error: 0.61, 0.05 and 0.21 dB at typical, slow_cold and
+       fast_hot (limit 1 dB), model fitted to block runs on the extracted core
    * - R3
      - Wake-up at slow_cold latches the TIA with outputs and BF at VDDA when the hold opens as
        the OTA turns on.
@@ -44,7 +47,10 @@ typical on the extracted core, outside CI; a run that has not been made yet is m
      - Two joined slices with both OTAs on fight over their offset difference.
      - moderate
      - Exactly one OTA_EN is high in a joined group, with a break-before-make hand-off.
-     - sequencer bench (OTA_EN changes in every phase); two-slice case of the tiastart bench
+     - sequencer bench (OTA_EN changes in every phase); two-slice case of the tiastart bench;
+       the model stops with an error when two joined slices have OTA_EN high (model bench at
+       every corner and tests/test_model_bench.py), and its hand-off of three clocks leaves
+       the joined end-fire gain unchanged
    * - R5
      - Wake-up reference taken with the LO running sees common-mode kicks larger than the band.
      - moderate
@@ -229,4 +235,6 @@ the extracted core, with its transistor fingers merged, unless marked schematic.
        common mode.
      - serious
      - The model carries each pair's common-mode impedance at the RF frequency.
-     - the model is not built yet and stands in the pending list
+     - model bench, project row model_steered_depth (model against transistors, element 2's LO
+       90 degrees late at 400 MHz): model 25.4, 27.2 and 24.2 dB against 25.1, 26.0 and 23.4 dB
+       at typical, slow_cold and fast_hot, errors 0.31, 1.19 and 0.85 dB (limit 2 dB)

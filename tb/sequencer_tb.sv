@@ -86,6 +86,56 @@ module sequencer_tb;
     if (pd === 1'b0 && hold !== (ota_on & ~dut.cm_en))
       fail($sformatf("hold %b with ota_on %b and cm_en %b", hold, ota_on, dut.cm_en));
 
+  // slice bias and common-mode settling
+  // A transistor run's typical settling time to 1% is taken as ln(100) time constants. The
+  // common-mode run starts from a rail, farther from final than that, so this errs long.
+  localparam real SETTLED = 0.01;
+  localparam realtime BIAS_SETTLE_TYPICAL = 33.58;
+  localparam realtime CM_SETTLE_TYPICAL = 322.0;
+
+  real   tau_bias_ns = BIAS_SETTLE_TYPICAL / $ln(1.0 / SETTLED);
+  real   tau_cm_ns = CM_SETTLE_TYPICAL / $ln(1.0 / SETTLED);
+  real   bias_fraction, vcm_volts, out_cm_volts;
+  string expected_slip = "";
+  int    caught = 0;
+
+  slice_settling settling (
+      .bias_en,
+      .ota_on,
+      .hold,
+      .tau_bias_ns,
+      .tau_cm_ns,
+      .bias_fraction,
+      .vcm_volts,
+      .out_cm_volts
+  );
+
+  // the comparison is written so that an unknown level fails it
+  task automatic expect_settled(string what, real value, real final_value);
+    real error;
+    error = value - final_value;
+    if (!(error * error <= (SETTLED * final_value) ** 2)) begin
+      if (what == expected_slip) caught++;
+      else
+        fail($sformatf("%s %0.5f, outside 1%% of its final %0.5f", what, value, final_value));
+    end
+  endtask
+
+  always @(posedge dut.cm_en) expect_settled("bias at the hold's opening", bias_fraction, 1.0);
+
+  always @(posedge ready) begin
+    expect_settled("bias at ready", bias_fraction, 1.0);
+    if (ota_on === 1'b1)
+      expect_settled("output common mode at ready", out_cm_volts,
+                     settling.VCM_VOLTS + settling.CMFB_OFFSET_VOLTS);
+  end
+
+  // a closed hold on an idle slice would tie the shared BF nodes to its vcm
+  always @(hold or ota_on) begin
+    #1ps;
+    if (hold !== 1'b0 && ota_on !== 1'b1) fail($sformatf("hold %b with ota_on %b", hold, ota_on));
+  end
+
   task automatic expect_log(string name, string got, string want);
     if (got != want) fail($sformatf("%s changed at clocks [%s], expected [%s]", name, got, want));
   endtask
@@ -195,6 +245,97 @@ module sequencer_tb;
     expect_all(" +2", " +3", " +3 -16", " +16", " +32");
   endtask
 
+  // a wake-up with ota_en at start and, unless change is 0, a change sampled on edge change;
+  // ready must be high at the end, so that its checks have run
+  task automatic settled_wake(string name, logic start, int change);
+    scenario = name;
+    wake(start);
+    if (change != 0) set_ota_en(~start, change);
+    wait_clock(change + 40);
+    if (ready !== 1'b1) fail("ready low at the end of the wake-up");
+    power_down();
+  endtask
+
+  // pd asserted after clock at_clock of a wake-up with ota_en high, then a whole wake-up
+  task automatic settled_restart(string point, string phase, int at_clock);
+    scenario = {point, phase};
+    wake(1'b1);
+    wait_clock(at_clock);
+    power_down();
+    settled_wake({point, "restart after ", phase}, 1'b1, 0);
+  endtask
+
+  // every phase at one pair of time constants
+  task automatic settling_point(real bias_ns, real cm_ns);
+    string point;
+    tau_bias_ns = bias_ns;
+    tau_cm_ns = cm_ns;
+    point = $sformatf("tau_bias %0.2f ns, tau_cm %0.2f ns: ", bias_ns, cm_ns);
+
+    settled_wake({point, "ota_en high"}, 1'b1, 0);
+    settled_wake({point, "ota_en low"}, 1'b0, 0);
+
+    for (int start = 0; start < 2; start++) begin
+      settled_wake({point, "ota_en change in the synchroniser"}, start[0], 2);
+      settled_wake({point, "ota_en change in the bias window"}, start[0], 8);
+      settled_wake({point, "ota_en change in the ready wait"}, start[0], 20);
+      settled_wake({point, "ota_en change after ready"}, start[0], 40);
+    end
+
+    settled_restart(point, "pd in the synchroniser", 0);
+    settled_restart(point, "pd in the bias window", 9);
+    settled_restart(point, "pd in the ready wait", 24);
+    settled_restart(point, "pd after ready", 40);
+  endtask
+
+  // A time constant beyond the longest must make the named check fail. That failure is the
+  // self-test's pass, and its absence is counted as a failure.
+  task automatic slip_test(string what, real bias_ns, real cm_ns);
+    tau_bias_ns = bias_ns;
+    tau_cm_ns = cm_ns;
+    expected_slip = what;
+    caught = 0;
+    settled_wake($sformatf("self-test of the %s check", what), 1'b1, 0);
+    expected_slip = "";
+    if (caught == 0)
+      fail($sformatf("%s passed at tau_bias %0.2f ns, tau_cm %0.2f ns, beyond the longest", what,
+                     bias_ns, cm_ns));
+    else
+      $display("self-test passed: %s failed as expected at tau_bias %0.2f ns, tau_cm %0.2f ns",
+               what, bias_ns, cm_ns);
+  endtask
+
+  // time constants from half the typical to the longest that the windows allow
+  // bias_en to the hold's opening takes BIAS_CYCLES + 2 clocks and the hold's opening to ready
+  // READY_CYCLES, each taken a clock short for the edges. The CMFB starts from the held level,
+  // at most its offset and 1% of vcm away from final.
+  task automatic settling_sweep();
+    real bias_typical, cm_typical, bias_longest, cm_longest;
+    real cm_final, release_step;
+    bias_typical = tau_bias_ns;
+    cm_typical = tau_cm_ns;
+    cm_final = settling.VCM_VOLTS + settling.CMFB_OFFSET_VOLTS;
+    release_step = settling.CMFB_OFFSET_VOLTS + SETTLED * settling.VCM_VOLTS;
+    bias_longest = (dut.BIAS_CYCLES + 1) * PERIOD / $ln(1.0 / SETTLED);
+    cm_longest = (dut.READY_CYCLES - 1) * PERIOD / $ln(release_step / (SETTLED * cm_final));
+    $display("settling: tau_bias %0.2f to %0.2f ns, tau_cm %0.2f to %0.2f ns", bias_typical / 2,
+             bias_longest, cm_typical / 2, cm_longest);
+
+    scenario = "settling sweep";
+    if (!(release_step > SETTLED * cm_final))
+      fail("the release step lies inside the settled band, so no loop is too slow for the check");
+    if (!(bias_longest > bias_typical && cm_longest > cm_typical))
+      fail("the sequencer's windows are shorter than the typical settling");
+
+    settling_point(bias_typical / 2, cm_typical / 2);
+    settling_point(bias_typical, cm_typical);
+    settling_point($sqrt(bias_typical * bias_longest), $sqrt(cm_typical * cm_longest));
+    settling_point(bias_longest, cm_longest);
+
+    slip_test("bias at the hold's opening", 1.5 * bias_longest, cm_typical);
+    slip_test("output common mode at ready", bias_typical, 1.5 * cm_longest);
+  endtask
+
   initial begin
     int moves;
     pd = 1'b1;
@@ -295,6 +436,7 @@ module sequencer_tb;
     expect_wakeup(30.99, 31.01);
     power_down();
 
+    settling_sweep();
     report();
   end
 

@@ -1,0 +1,270 @@
+Bosun-Notch receive slice
+=========================
+
+Bosun-Notch is a two-element mixer-first receive slice, a hard macro for IHP SG13G2. It
+cancels a broadside blocker at the baseband virtual grounds, before any converter, and keeps
+its gain toward end-fire. Each element's 50 ohm port drives a four-phase passive mixer of
+sg13_lv NMOS switches. The baseband currents of both elements meet at the virtual grounds of
+one I and one Q transimpedance amplifier (TIA), and element 2 enters with its baseband polarity
+swapped. With the elements half a wavelength apart, a broadside signal reaches both in phase and
+cancels there, while an end-fire signal, in antiphase, adds. Delaying element 2's LO steers the
+null. The virtual grounds are the beamformed (BF) pins, and slices tile into arrays by joining
+them. A sequencer brings the slice out of power-down, and a real-number SystemVerilog model,
+fitted at each corner, stands for the slice in the chip's simulations.
+
+Block diagram
+-------------
+
+::
+
+    RF1 --> MIXER 1 --> I+ Q+ I- Q- ----------------+
+              ^ gates                               v
+    LO1_* --> LO BUFFER 1                     BF_IP BF_IN --> TIA I --> OUT_IP OUT_IN
+                                              BF_QP BF_QN --> TIA Q --> OUT_QP OUT_QN
+    RF2 --> MIXER 2 --> I- Q- I+ Q+ (swapped) ------+
+              ^ gates
+    LO2_* --> LO BUFFER 2               BIAS (constant gm, start-up, VCM) --> TIAs
+    PD, CLK, OTA_EN --> SEQUENCER --> bias_en, ota_on, hold, READY
+
+Each TIA is a fully differential two-stage Miller OTA with a PMOS input pair and
+resistive-sensing common-mode feedback, with rppd feedback resistors (RF) and cap_cmim
+feedback capacitors (CF). Each BF node carries a cap_cmim capacitor to ground, which sets the
+pair's common-mode impedance at the RF frequency and so keeps the notch when the elements' LOs
+differ. The LO buffers are inverter chains, one for each of the four 25% phases of each element.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - RF1, RF2
+     - in
+     - element ports, 50 ohm, AC-coupled off the macro; the pin sits at the baseband common mode
+   * - LO1_0, LO1_90, LO1_180, LO1_270, LO2_0 ... LO2_270
+     - in
+     - four 25% clocks per element at VDDD levels; element 2's set may be delayed to steer
+   * - OUT_IP, OUT_IN, OUT_QP, OUT_QN
+     - out
+     - I and Q differential outputs, common mode 0.3 V, for a 0.5 pF load per pin
+   * - BF_IP, BF_IN, BF_QP, BF_QN
+     - inout
+     - beamformed nodes (the TIAs' virtual grounds), joined between tiled slices
+   * - PD
+     - in
+     - power-down, active high, asynchronous; held high while the supplies ramp
+   * - OTA_EN
+     - in
+     - high: this slice's TIAs serve its BF nodes; exactly one slice of a joined group is high
+   * - CLK
+     - in
+     - 20 MHz sequencer clock, gated with PD at the pin
+   * - READY
+     - out
+     - high once the bias and the output common mode have settled
+   * - VDDA, VDDD, VSS
+     - supply
+     - VDDA feeds the TIAs and the bias, VDDD the LO buffers and the sequencer
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - range
+   * - VDDA, VDDD
+     - 1.14 to 1.26 V
+   * - junction temperature
+     - -20 to 85 C
+   * - LO frequency
+     - 0.4 to 1.0 GHz, four 25% phases per element, edges of about 50 ps
+   * - baseband offset
+     - 10 MHz in every characterised figure
+   * - CLK
+     - 20 MHz
+   * - source impedance
+     - 50 ohm per port, AC-coupled
+   * - output load
+     - 0.5 pF per output pin
+   * - BF routing
+     - 1 pF per BF node for each slice of a joined group
+   * - joined group
+     - two slices at most
+
+Nothing is trimmed. The corners of characterisation are typical (tt, 1.20 V, 27 C), slow_cold
+(ss, 1.14 V, -20 C, resistors, capacitors and bipolars at their worst case) and fast_hot (ff,
+1.26 V, 85 C, best case). Mismatch is drawn with fixed seeds where a row asks for it.
+
+Electrical characteristics
+--------------------------
+
+The table gives every row of the specification and the project's own rows at each corner. A
+cell is the worst run at that corner, mismatch samples included where the row draws them, and
+an empty cell is a corner that the row does not use. The notch, end-fire, ripple, wake-up,
+power, start-up and steering rows come from transient and AC runs in ngspice of the slice with
+the core (both mixers, both OTAs and their feedback networks) as extracted from its layout,
+with capacitance only, and the LO buffers, the bias block and the sequencer as schematic; the
+sequencer runs as RTL through co-simulation, except in the wake-up and power-down benches,
+which use its gate netlist. The stability rows open the TIA loops of the schematic OTA and
+network with Tian probes, and core_peaking holds the loops of the extracted core. The noise
+figure is an estimate from .noise of a baseband equivalent, because ngspice has no periodic
+noise analysis. The model rows compare the real-number model, fitted to block runs of the
+extracted core at the same corner, with transistor runs of the slice. All values come from
+the runs of ``signoff run`` on ``signoff/bosun_notch.toml`` and ``signoff/core.toml`` named in
+the README's results section.
+
+.. include:: characteristics_table.rst
+
+Supply ripple over mismatch is not met. One of five fixed-seed samples at typical reads 311 uV
+against at most 200 uV, with the LO at 1 GHz. The ripple comes through VDDD on the LO buffers
+and is turned into a differential output by mismatch between their chains; the design notes
+give the separating runs and the attempts. The noise figure is a stretch row and is not met.
+
+Typical curves
+--------------
+
+End-fire gain and S11 hold across the LO range (typical, extracted core, one run for each LO
+from 400 MHz to 1 GHz in steps of 100 MHz, RF at LO + 10 MHz and -40 dBm per port). The gain
+stays between 25.6 and 25.8 dB and the S11 between -17.8 and -19.7 dB. The lower panel's depth
+comes from runs without mismatch and only shows how well two identical elements cancel; the
+depth to quote is the notch_depth row over mismatch.
+
+.. image:: endfire_lo_range.png
+
+The model's conversion gain against the angle of incidence, for one slice (two elements) and
+for two joined slices (four elements of alternating sign), at typical with a 500 MHz LO. One
+slice nulls broadside; two joined slices null broadside and plus and minus 30 degrees.
+
+.. image:: model_angle.png
+
+The notch steered by element 2's LO, 90 degrees late, moves to -30 degrees. The curve is the
+model at typical and 400 MHz; the points are the transistors' peak and null in the model
+bench's own transistor run at the same corner and LO (extracted core), whose depth is
+25.1 dB against the model's 25.4 dB.
+
+.. image:: steered_notch.png
+
+Wake-up from PD release at typical (extracted core, LO static). The bias current settles within
+0.1 us, the output common mode is within 1% of its final 0.298 V from 0.88 us, and READY rises
+at 1.56 us.
+
+.. image:: wakeup.png
+
+The curves are made by ``make datasheet-curves``, which runs the end-fire sweep
+(``sweeps/datasheet.toml``), the wakeup bench and the model bench at typical into
+``build/signoff/datasheet_*`` and plots them with ``tools/datasheet_plots.py``; the numbers
+behind each plot are in the CSV file of the same name.
+
+Power-down and wake-up
+----------------------
+
+With PD high the clock is gated at the pin and the bias and the OTAs are off; the power-down
+current is at most 5 uA with the LO inputs held low (2.7 uA at
+fast_hot, CLK running). The sequencer counts edges of CLK after PD falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK edge after PD release
+     - event
+   * - 2
+     - bias_en: bias and VCM on
+   * - 3
+     - OTAs on with OTA_EN high, under the hold that ties outputs and BF nodes to VCM
+   * - 16
+     - hold released, the common-mode feedback takes the outputs
+   * - 32
+     - READY
+
+READY therefore rises 31 to 32 clock periods after PD release, 1.55 to 1.60 us at 20 MHz,
+whatever the corner; the wakeup row holds the time at which the bias current and output common
+mode are within 1% of final and READY is high, at most 2 us. A slice with OTA_EN low raises
+READY once its bias has settled and keeps its OTAs off and its hold open.
+
+Tiling and the OTA_EN hand-off
+------------------------------
+
+Slices tile by joining their BF pins, so that every mixer of the group feeds one set of
+virtual grounds. Exactly one slice of a joined group has OTA_EN high, and its TIAs serve the
+group; the others leave their OTAs off and their holds open. The largest joined group is two
+slices: the stability rows hold the serving TIA with the idle slice's BF capacitance, mixers,
+feedback network and off OTA on its nodes. Two enabled TIAs on one group would fight over their
+offset difference, so the model stops with an error when two slices of a joined group have
+OTA_EN high.
+
+The hand-off is break-before-make: OTA_EN falls on the serving slice, and rises on the other at
+least three clock periods later. Each OTA_EN change is synchronised in two clocks, closes the
+slice's hold and repeats the common-mode wait, so the new slice raises READY 31 to 32 clock
+periods after its OTA_EN rises, as after a PD release. In the handoff run (``make handoff``, typical, extracted core,
+outside CI), the serving slice's output moves by -0.00014 dB while the other wakes, and the new
+slice's output common mode at READY is within 0.04 mV of final.
+
+Model
+-----
+
+The model is in ``model/`` with the sequencer's RTL (``rtl/sequencer.sv``) and runs in
+Verilator with no analog simulator; ``tb/model_tb.sv`` is its testbench. It works in complex
+baseband. Each element is a Thevenin source of sin(pi d)/(pi d) times the port's open-circuit
+amplitude, 0.90 for a duty d of 25%, behind (Rs + Rsw)/d per node, with element 2's sign
+swapped. The TIA's input admittance and transimpedance follow from the OTA's fitted gain and two
+poles with RF, CF and the BF node's capacitance. Each port's current also flows, half of it,
+into each BF pair as common mode, through the pair's common-mode impedance at the RF frequency
+and its image, which couples the elements when their LOs differ. Element k's phase is
+k pi sin(theta) plus its LO delay. ``bosun_notch_array`` joins one or two slices at their BF
+nodes; each slice runs the sequencer's RTL and a first-order settling of its bias and output
+common mode.
+
+The model bench (``benches/model.py``) fits the parameters at each corner from block runs of
+the slice with the extracted core: the switch resistance with one switch held on, the LO duty
+at the gates at 400 MHz and 1 GHz, the OTA gain and poles and the feedback and BF values from
+currents injected into the BF pair and the outputs, and the pair's common mode from a current
+injected into both BF nodes. It writes them to ``model_params.txt`` in its run folder, in the
+format that ``tb/model_tb.sv`` reads (``+params=FILE``). At typical they are 26.8 ohm, a duty
+of 0.251 at 400 MHz, an OTA gain of 93.8 with poles at 4.05 MHz and 651 MHz, RF of 998 ohm, CF
+of 4.91 pF, 33.9 pF on each BF node and 66.2 pF of common-mode capacitance for each pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - end-fire gain, model
+     - end-fire gain, transistors
+     - steered depth, model
+     - steered depth, transistors
+   * - typical
+     - 26.24 dB
+     - 25.63 dB
+     - 25.40 dB
+     - 25.08 dB
+   * - slow_cold
+     - 25.70 dB
+     - 25.74 dB
+     - 27.19 dB
+     - 26.01 dB
+   * - fast_hot
+     - 25.56 dB
+     - 25.35 dB
+     - 24.23 dB
+     - 23.39 dB
+
+The model's end-fire S11 is worse than the transistors' (-13.5 against -18.2 dB at typical).
+The model takes the baseband nodes as constant over an LO period, while a BF node's time
+constant through the switch and the source, about 2.6 ns, is longer than the period at
+500 MHz; no run has yet separated the difference further. The S11 that the specification holds
+is the transistors'.
+
+Layout
+------
+
+The core is 942 by 445 um (0.419 mm2). The two mixers are mirrored about the centre line and
+the two TIAs sit side by side, with baseband paths of equal length from both mixers to both
+TIAs. The OTA input pairs are common-centroid in two rows with dummies and guard rings, and
+each feedback resistor is one rppd segment with a dummy at each end. The LO buffers, the bias
+block and the sequencer stay schematic. The picture is made by ``make layout-picture``.
+
+.. image:: core_layout.png

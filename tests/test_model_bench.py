@@ -1,0 +1,177 @@
+import math
+import pathlib
+import shutil
+
+import numpy as np
+import pytest
+
+import model
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "model"
+FREQUENCY = np.logspace(5, 9.5, 91)
+
+
+def two_pole(gain, pole1, pole2):
+    s = 2j * math.pi * FREQUENCY
+    return gain / ((1 + s / (2 * math.pi * pole1)) * (1 + s / (2 * math.pi * pole2)))
+
+
+# block measurements
+
+def test_loop_quantities_known_network():
+    gain = two_pole(90.0, 3e6, 300e6)
+    feedback = 1 / (1 / 1000 + 2j * math.pi * FREQUENCY * 5e-12)
+    node = 1e-6 + 2j * math.pi * FREQUENCY * 35e-12
+    bf_1 = 1 / (node + (1 + gain) / feedback)
+    bf_2 = np.full_like(bf_1, 0.01)
+    out_2 = -bf_2 * (1 + node * feedback)
+    found = model.loop_quantities((bf_1, gain * bf_1), (bf_2, out_2))
+    for got, want in zip(found, (gain, feedback, node)):
+        assert np.allclose(got, want, rtol=1e-9)
+
+
+def test_fit_ota_known_poles():
+    gain, pole1, pole2 = model.fit_ota(FREQUENCY, two_pole(94.0, 3.3e6, 310e6), 1e5, 1e8)
+    assert gain == pytest.approx(94.0, rel=1e-6)
+    assert pole1 == pytest.approx(3.3e6, rel=1e-6)
+    assert pole2 == pytest.approx(310e6, rel=1e-6)
+
+
+def test_fit_ota_orders_its_poles():
+    _, pole1, pole2 = model.fit_ota(FREQUENCY, two_pole(50.0, 400e6, 2e6), 1e5, 1e8)
+    assert (pole1, pole2) == (pytest.approx(2e6, rel=1e-6), pytest.approx(400e6, rel=1e-6))
+
+
+def test_fit_ota_rejects_a_resonance():
+    s = 2j * math.pi * FREQUENCY
+    omega = 2 * math.pi * 20e6
+    resonant = 80.0 / (1 + s / (10 * omega) + (s / omega) ** 2)
+    with pytest.raises(model.BenchError):
+        model.fit_ota(FREQUENCY, resonant, 1e5, 1e8)
+
+
+def test_fit_ota_needs_points_in_band():
+    with pytest.raises(model.BenchError):
+        model.fit_ota(FREQUENCY[:3], two_pole(94.0, 3e6, 300e6)[:3], 1e8, 1e9)
+
+
+def test_fit_admittance_known_values():
+    admittance = 2e-3 + 2j * math.pi * FREQUENCY * 4.9e-12
+    conductance, capacitance = model.fit_admittance(FREQUENCY, admittance, 1e5, 1e8)
+    assert conductance == pytest.approx(2e-3, rel=1e-9)
+    assert capacitance == pytest.approx(4.9e-12, rel=1e-9)
+
+
+def trapezoid(duty, period=2e-9, edge=50e-12, periods=8):
+    time = np.linspace(0, periods * period, periods * 2000 + 1)
+    phase = np.mod(time, period)
+    high = duty * period
+    wave = np.clip(np.minimum(phase / edge + 0.5, (high - phase) / edge + 0.5), 0, 1)
+    return time, 1.2 * wave
+
+
+@pytest.mark.parametrize("duty", [0.23, 0.27])
+def test_gate_duty_known_share(duty):
+    time, gate = trapezoid(duty)
+    assert model.gate_duty(time, gate, 0.6, 2e-9, 2e-9, 4) == pytest.approx(duty, abs=2e-3)
+
+
+def test_gate_duty_above_the_swing_is_zero():
+    time, gate = trapezoid(0.25)
+    assert model.gate_duty(time, gate, 1.3, 2e-9, 2e-9, 4) == 0
+
+
+def test_gate_duty_needs_the_whole_window():
+    time, gate = trapezoid(0.25, periods=4)
+    with pytest.raises(model.BenchError):
+        model.gate_duty(time, gate, 0.6, 2e-9, 2e-9, 4)
+
+
+def test_read_ac_known_file(tmp_path):
+    path = tmp_path / "ac.txt"
+    rows = [[1e6 * k, 1.0 * k, -2.0 * k, 3.0, 0.5] for k in range(1, 5)]
+    path.write_text("".join(" ".join(f"{value:.6e}" for value in row) + "\n" for row in rows))
+    frequency, (first, second) = model.read_ac(path, 2)
+    assert frequency[2] == pytest.approx(3e6)
+    assert first[2] == pytest.approx(3 - 6j)
+    assert second[0] == pytest.approx(3 + 0.5j)
+
+
+def test_read_ac_wrong_columns(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("1e6 1 2 3\n2e6 1 2 3\n3e6 1 2 3\n")
+    with pytest.raises(model.BenchError):
+        model.read_ac(path, 2)
+
+
+def test_read_ac_missing_and_garbled(tmp_path):
+    with pytest.raises(model.BenchError):
+        model.read_ac(tmp_path / "none.txt", 1)
+    path = tmp_path / "ac.txt"
+    path.write_text("1e6 1 2\n2e6 1 x\n3e6 1 2\n")
+    with pytest.raises(model.BenchError):
+        model.read_ac(path, 1)
+
+
+def test_model_figures_garbled():
+    assert model.model_figures("gain_db = 26.5\nnoise\n") == {"gain_db": 26.5}
+    with pytest.raises(model.BenchError):
+        model.model_figures("gain_db = 26.5x\n")
+
+
+# the model against the hand value: an ideal TIA and no pair common mode, so each element
+# is 1.8 Vs behind 8 (Rs + Rsw) into a virtual ground and the output is 2 RF times the sum
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is missing")
+    return model.build_model(tmp_path_factory.mktemp("model"))
+
+
+def run(binary, tmp_path, params, *arguments):
+    shutil.copy(CASES / params, tmp_path / "model_params.txt")
+    code, text = model.run_model(tmp_path, binary, *arguments)
+    return code, text
+
+
+def test_model_hand_value(binary, tmp_path):
+    code, text = run(binary, tmp_path, "hand.txt", f"+sweep={tmp_path / 'sweep.txt'}")
+    assert code == 0, text
+    figures = model.model_figures(text)
+    ohms = 50 + 27.5
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(1.8 * 1000 / ohms), abs=0.01)
+    assert figures["joined_endfire_gain_db"] == pytest.approx(20 * math.log10(3.6 * 1000 / ohms), abs=0.01)
+    assert figures["s11_db"] == pytest.approx(20 * math.log10((50 - 27.5) / (50 + 27.5)), abs=0.01)
+    assert figures["steer_90_gain_db"] == pytest.approx(figures["gain_db"], abs=0.01)
+    assert figures["steer_90_depth_db"] > 100
+    assert figures["handoff_change_db"] == pytest.approx(0, abs=1e-6)
+
+
+def test_model_sweep_nulls(binary, tmp_path):
+    code, text = run(binary, tmp_path, "hand.txt", f"+sweep={tmp_path / 'sweep.txt'}")
+    assert code == 0, text
+    sweep = np.genfromtxt(tmp_path / "sweep.txt", names=True)
+    by_angle = {int(row["angle_deg"]): row for row in sweep}
+    endfire = by_angle[90]["single_db"]
+    assert by_angle[-90]["single_db"] == pytest.approx(endfire, abs=1e-6)
+    assert by_angle[0]["single_db"] < endfire - 100
+    # the joined group is four elements of alternating sign, null at 30 degrees too
+    assert by_angle[30]["joined_db"] < by_angle[90]["joined_db"] - 100
+    assert by_angle[30]["single_db"] == pytest.approx(endfire - 20 * math.log10(math.sqrt(2)), abs=0.01)
+    # element 2's LO 90 degrees late moves the null to where pi sin(theta) = -pi/2
+    assert by_angle[-30]["steered_db"] < endfire - 100
+    assert by_angle[30]["steered_db"] == pytest.approx(endfire, abs=0.01)
+
+
+def test_model_stops_on_two_enabled(binary, tmp_path):
+    code, text = run(binary, tmp_path, "hand.txt", "+both_enabled")
+    assert code != 0
+    assert model.BOTH_ENABLED_MESSAGE in text
+
+
+@pytest.mark.parametrize("params", ["missing.txt", "garbled.txt"])
+def test_model_rejects_bad_parameters(binary, tmp_path, params):
+    code, text = run(binary, tmp_path, params)
+    assert code != 0
+    assert "gain_db" not in text

@@ -6,7 +6,10 @@ virtual grounds of one I and one Q transimpedance amplifier. Element 2 enters wi
 polarity swapped, so a broadside signal, which reaches both elements in phase, cancels at the
 virtual grounds before any converter, while an end-fire signal, in antiphase, adds. The virtual
 grounds are brought out as the beamformed (BF) nodes, and slices tile into arrays by joining
-them. A sequencer brings the slice out of power-down.
+them. A sequencer brings the slice out of power-down, and a real-number SystemVerilog model,
+fitted at each corner, stands for the slice in the chip's simulations. The datasheet,
+`doc/datasheet.rst`, gives the pins, operating conditions, characteristics, curves, timing and
+tiling rules.
 
 ```
  RF1 ──► MIXER 1 ──► I+ Q+ I- Q- ───────────────┐
@@ -75,8 +78,10 @@ limit (311 uV). The ripple comes through VDDD on the LO buffers, turned into a d
 output by mismatch between their chains, and the design notes give the separating runs and
 the attempts. The noise figure is
 an estimate from .noise of a baseband equivalent, since ngspice has no periodic noise analysis.
-The model and the sequencer's place-and-route flow are not built yet, so their rows have no
-value. Every open item is listed in `signoff/pending`. The crossings of the corners are in
+The model rows compare the real-number model, fitted by the model bench to block runs of the
+extracted core at each corner, with that bench's own transistor runs. The sequencer's rows
+come from its self-checking Icarus bench, which runs around the model's bias and common-mode
+settling, and from the kit's OpenROAD flow. Every open item is listed in `signoff/pending`. The crossings of the corners are in
 `doc/crossed_corners.rst`, and the core's layout is pictured in `doc/core_layout.png`.
 
 ## Sign-off
@@ -97,7 +102,19 @@ On a fresh machine with the EDA tools and the kit under `$PDK_ROOT` (default `/o
 make setup slice    # the slice bench at typical, printing its figures
 make setup test     # measurement tests, then signoff run on every configuration
 make crossed        # each block's shortest bench at the crossed corners (outside CI)
+make flow           # the sequencer through the kit's OpenROAD flow into build/flow
+make datasheet-curves   # the datasheet's curves at typical (outside CI)
 ```
+
+`make flow` runs the stock ORFS flow for ihp-sg13g2 (`$FLOW_HOME`) on the sequencer with the
+settings in `flow/`, slow and fast corners and two threads, and `make -s flow-bench` prints the
+routed block's worst setup and hold slack with a 5% derate and the router's violation count,
+which sign-off judges as the `flow` bench. A clean run takes about a minute.
+
+The model (`model/`, with `rtl/sequencer.sv`) runs in Verilator. The model bench
+(`benches/model.py`) builds it with `tb/model_tb.sv` in each corner's run folder and writes the
+fitted parameters there as `model_params.txt`, the file that the testbench reads with
+`+params=FILE`.
 
 `make layout` draws the core and its blocks into `build/layout/`, and `make extracted` extracts the
 core with Magic through `signoff extract` and merges the fingers of each transistor into the
@@ -127,10 +144,12 @@ CI runs `.ci/run`, which calls the same two targets.
 | `xschem/` | leaf cells with their symbols: mixer, lo_buffer, ota, tia_network, bias |
 | `layout/` | KLayout scripts of the drawn blocks (mixer, ota, tia_network) and of the core that places and wires them |
 | `spice/` | core, slice, the core's schematic for comparison with its layout, the sequencer's co-simulation view and the estimated wire loads outside the core |
-| `rtl/`, `tb/`, `synth/` | sequencer RTL, its self-checking Icarus bench, and its synthesis onto the kit's cells |
-| `benches/` | one ngspice deck per bench, the shared fixture, and the tone measurement |
+| `rtl/`, `tb/`, `synth/` | sequencer RTL, its self-checking Icarus bench, the model's testbench, and the sequencer's synthesis onto the kit's cells |
+| `model/` | real-number SystemVerilog model: complex arithmetic and block equations, one slice's control and settling, joined slices |
+| `flow/` | the sequencer's settings for the kit's OpenROAD flow and the script that reads its slack and violations |
+| `benches/` | one ngspice deck per bench, the shared fixture, the tone measurement, and the model bench with its block decks |
 | `signoff/` | sign-off configurations of the slice and of the drawn core, locked limits and the pending list |
-| `sweeps/` | configurations of runs too long for CI: the joined-slice hand-off and the crossed corners |
-| `tools/` | merging of the extracted core's fingers, the results and run-time tables, the layout picture |
+| `sweeps/` | configurations of runs too long for CI: the joined-slice hand-off, the crossed corners and the datasheet's LO sweep |
+| `tools/` | merging of the extracted core's fingers, the results and run-time tables, the layout picture and the datasheet's plots |
 | `tests/` | measurement and tool tests (pytest), their cases, and planted faults |
-| `doc/` | design review, design notes, crossed corners, bench run times and the core's layout picture |
+| `doc/` | datasheet with its curves, design review, design notes, crossed corners, bench run times and the core's layout picture |
