@@ -89,6 +89,8 @@ module bosun_notch_array
       ohms[k] = SOURCE_OHMS + params[owner].switch_ohms;
     end
 
+    // An idle slice loads the pair with its nodes only. Its feedback network ends at its own
+    // outputs, which carry no more than their load capacitance, so it is left out.
     pair_cm = cplx(0.0, 0.0);
     bf_pair = cplx(0.0, 0.0);
     for (int index = 0; index < SLICES; index++) begin

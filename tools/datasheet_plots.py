@@ -126,13 +126,7 @@ def floored(values, top):
     return np.maximum(values, top - ANGLE_FLOOR_DB)
 
 
-def plot_angle(sweep, png):
-    figure, axes = plt.subplots(figsize=SIZE_INCHES, dpi=DPI)
-    angle = sweep["angle_deg"]
-    top = max(np.max(sweep["single_db"]), np.max(sweep["joined_db"]))
-    axes.plot(angle, floored(sweep["single_db"], top), color="tab:blue", label="one slice, two elements")
-    axes.plot(angle, floored(sweep["joined_db"], top), "--", color="tab:orange",
-              label="two joined slices, four elements")
+def finish_angle(figure, axes, top, png):
     axes.set_xlabel("angle of incidence (deg), 0 is broadside")
     axes.set_ylabel("conversion gain (dB)")
     axes.set_xlim(-90, 90)
@@ -141,6 +135,16 @@ def plot_angle(sweep, png):
     axes.grid(alpha=0.3)
     axes.legend(loc="lower right", fontsize="small")
     save(figure, png)
+
+
+def plot_angle(sweep, png):
+    figure, axes = plt.subplots(figsize=SIZE_INCHES, dpi=DPI)
+    angle = sweep["angle_deg"]
+    top = max(np.max(sweep["single_db"]), np.max(sweep["joined_db"]))
+    axes.plot(angle, floored(sweep["single_db"], top), color="tab:blue", label="one slice, two elements")
+    axes.plot(angle, floored(sweep["joined_db"], top), "--", color="tab:orange",
+              label="two joined slices, four elements")
+    finish_angle(figure, axes, top, png)
 
 
 def plot_steered(sweep, steered, png):
@@ -152,14 +156,7 @@ def plot_steered(sweep, steered, png):
     null_db = steered["gain_db"] - steered["depth_db"]
     axes.plot([30, -30], [steered["gain_db"], null_db], "o", color="tab:red",
               label="transistors, peak and null at 400 MHz")
-    axes.set_xlabel("angle of incidence (deg), 0 is broadside")
-    axes.set_ylabel("conversion gain (dB)")
-    axes.set_xlim(-90, 90)
-    axes.set_xticks(range(-90, 91, 30))
-    axes.set_ylim(top - ANGLE_FLOOR_DB, top + 5)
-    axes.grid(alpha=0.3)
-    axes.legend(loc="lower right", fontsize="small")
-    save(figure, png)
+    finish_angle(figure, axes, top, png)
 
 
 def check_finite(values, what):

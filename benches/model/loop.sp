@@ -29,5 +29,7 @@ alter ibf_n acmag=0.5
 alter @ibf_n[acphase]=0
 ac dec 20 1e5 3e9
 wrdata loop_cm.txt v(bf_ip) v(bf_in) v(out_ip) v(out_in)
+* run time for the CPU table
+rusage all
 .endc
 .end

@@ -9,5 +9,7 @@ alterparam lo_held=1
 reset
 ac lin 1 1e6 1e6
 wrdata switch.txt v(rf1) v(bf_ip)
+* run time for the CPU table
+rusage all
 .endc
 .end
