@@ -29,14 +29,20 @@ ripple run at typical (extracted core, 32 um switches) cut at 2.25 us, KLU gave 
 analysis against 103 s with the default solver, both on the same loaded machine. The noise bench
 keeps the default solver, because KLU breaks .noise.
 
-The whole of ``.ci/run`` on a clean clone took 21.6 minutes of wall time on the 8-core machine
-(1297 s, commit of the noise breakdown on the extracted core), and its ngspice runs 146 minutes
-of CPU time; the ripple bench's eight runs take 48 of them and the notch bench's eighteen 30.
-The run before KLU, with 32 um switches and the first LO buffers, had taken 45 minutes and 320
-CPU minutes. The two runs differ in design and in machine load as well as in the solver, and the
-share of each was not separated; the side-by-side copy above gives the solver's share on one
-deck. On 2 cores the CPU time sets the wall time: ``.ci/run`` on a clean clone of the same
-commit, held to two cores with ``taskset -c 0,1``, took 75.4 minutes (4525 s) and gave the same figures.
+The whole of ``.ci/run`` on a clean clone of commit a2751c7 took 26.7 minutes of wall time on
+the 8-core machine (1602 s), and its ngspice runs 151 minutes of CPU time; the ripple bench's
+eight runs take 46 of them, the notch bench's eighteen 28 and the model bench's three 10.5. The
+planted faults add 184 s after the benches. An earlier run, before the model bench, the flow
+and the model's fault, had taken 21.6 minutes (1297 s) and 146 CPU minutes, and the run before
+KLU, with 32 um switches and the first LO buffers, 45 minutes and 320 CPU minutes. Those runs
+differ in design and in machine load as well as in the solver, and the share of each was not
+separated; the side-by-side copy above gives the solver's share on one deck. On 2 cores the CPU
+time sets the wall time: ``.ci/run`` on a clean clone of commit a2751c7, held to two cores with
+``taskset -c 0,1``, took 88.6 minutes (5316 s) and gave the same figures.
+
+The model bench's CPU time is that of its five ngspice decks (block runs and the two transistor
+references); its Verilator build adds about 28 s a corner that the table does not count. The flow bench
+runs the OpenROAD flow, about a minute on two threads, when ``build/flow`` is not up to date.
 
 The handoff bench is not part of these runs. It joins two slices and runs one sequencer as its gate
 netlist with the gear method, and is run by ``make handoff`` at typical alone. On the extracted

@@ -33,15 +33,17 @@ probes, which need the schematic OTA and network, and the core's own row, core_p
 the loops of the extracted core.
 
 The figures come from the runs of `signoff run` on `signoff/bosun_notch.toml` and
-`signoff/core.toml` that `.ci/run` made on a clean clone, 22 minutes on 8 cores, ending SIGNOFF OPEN and SIGNOFF PASS. Each cell is the worst
+`signoff/core.toml` that `.ci/run` made on a clean clone of commit a2751c7, 27 minutes on 8 cores, ending SIGNOFF OPEN and SIGNOFF PASS. Each cell is the worst
 run at that corner, mismatch samples included where the row draws them, and an empty cell is a
 corner that the row does not use. The source column is the netlist label that signoff writes
 for each row: it reads schematic for the rows of the slice configuration, whose LO buffers, bias
 and sequencer are schematic, although every one of those runs that holds the core simulates the
 extracted one (the cells of each run's deck hold the merged extraction), and extracted for the
 core's own row. The table is written by `tools/results_table.py` from those runs'
-`spec/values.csv`. A limit is the specification's; the rows steered_*, endfire_s11_1g and
-core_peaking are the project's.
+`spec/values.csv`. A limit is the specification's; the rows steered_*, endfire_s11_1g,
+model_steered_depth and core_peaking are the project's. The source reads configured for the
+sequencer's rows, which come from its Icarus bench and its OpenROAD flow. The datasheet gives
+the same values with the source of each row spelled out.
 
 | row | figure | limit | source | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -54,7 +56,7 @@ core_peaking are the project's.
 | powerdown_current | powerdown.current_ua | at most 5 uA | schematic |  |  | 2.718 |
 | active_power | power.total_mw | at most 24 mW | schematic | 11.58 |  |  |
 | noise_figure (stretch) | noise.nf_dsb_db | at most 6 dB | schematic | 8.481 | 9.003 | 8.149 |
-| model_gain_error | model.gain_error_db | at most 1 dB | none | no value |  |  |
+| model_gain_error | model.gain_error_db | at most 1 dB | schematic | 0.6127 | 0.046 | 0.2072 |
 | function_typical | slice.function_db | at least 20 dB | schematic | 25.63 |  |  |
 | function_corners | slice.function_db | at least 20 dB | schematic | 25.63 | 25.73 | 25.36 |
 | ota_stability_dm | stability.dm_margin_deg | at least 45 deg | schematic | 59.54 | 53.88 | 63.08 |
@@ -63,14 +65,15 @@ core_peaking are the project's.
 | bias_startup_time | startup.time_us | at most 1 us | schematic | 0.03358 | 0.04045 | 0.03155 |
 | bias_startup_ramp | startup.ramp_ratio | 0.99 to 1.01 | schematic | 1 | 1 | 1 |
 | sequencer_bench | sequencer.failures | at most 0 | configured | 0 |  |  |
-| sequencer_setup | flow.setup_slack_ns | at least 0 ns | none | no value |  |  |
-| sequencer_hold | flow.hold_slack_ns | at least 0 ns | none | no value |  |  |
-| sequencer_route | flow.route_violations | at most 0 | none | no value |  |  |
+| sequencer_setup | flow.setup_slack_ns | at least 0 ns | configured | 38.59 |  |  |
+| sequencer_hold | flow.hold_slack_ns | at least 0 ns | configured | 0.1098 |  |  |
+| sequencer_route | flow.route_violations | at most 0 | configured | 0 |  |  |
 | steered_depth | steer.depth_db | at least 20 dB | schematic | 25.08 | 26.01 | 23.39 |
 | steered_s11 | steer.s11_db | at most -8 dB | schematic | -18.72 | -20.26 | -15.18 |
 | steered_depth_500 | steer500.depth_db | at least 20 dB | schematic | 26.97 |  |  |
 | steered_s11_500 | steer500.s11_db | at most -8 dB | schematic | -18.11 |  |  |
 | endfire_s11_1g | endfire1g.s11_db | at most -8 dB | schematic | -19.45 | -20.29 | -13.99 |
+| model_steered_depth | model.steered_error_db | at most 2 dB | schematic | 0.3145 | 1.185 | 0.8492 |
 | core_peaking | coreac.peaking_db | at most 2 dB | extracted | 0.885 | 0.4495 | 1.603 |
 
 Supply ripple over mismatch is open: on the extracted core one of five samples exceeds the
