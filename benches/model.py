@@ -212,7 +212,7 @@ def fit(folder, vddd):
 def build_model(folder):
     build = folder / "model_build"
     shutil.rmtree(build, ignore_errors=True)
-    command = ["verilator", "--binary", "--timing", "-Wall", "-Wno-DECLFILENAME", "-Wno-UNUSEDSIGNAL",
+    command = ["verilator", "--binary", "--timing", "--build-jobs", "4", "-Wall", "-Wno-DECLFILENAME", "-Wno-UNUSEDSIGNAL",
                "--top-module", "model_tb", "-Mdir", str(build), *[str(ROOT / name) for name in MODEL_SOURCES]]
     with open(folder / "model_build.log", "w") as log:
         result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)

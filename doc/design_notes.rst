@@ -403,8 +403,10 @@ The planted fault that moves the model takes the last inverter of the 90 degree 
 the second stage, so that the 90 degree gates are high for three quarters of the period. With
 it applied to a copy, the model bench at typical fits a duty of 0.376 and a switch resistance of
 6.2 ohm (the 90 degree switch is on with the LO held low) and prints an end-fire gain of
-30.17 dB in place of 26.24 dB, while the transistors read 18.06 dB in the notch bench, below the
-endfire_gain limit of 20 dB, which is the row that the fault entry names.
+30.17 dB in place of 26.24 dB, while the transistors read 18.06 dB of end-fire gain in the notch
+bench and 18.06 dB of tone gain in the slice bench, both below the limit of 20 dB. The fault
+entry names function_typical, the slice bench's row at typical, which is one run of about 80 s
+where endfire_gain would rerun the notch bench at three corners.
 
 Sequencer flow
 --------------
