@@ -116,7 +116,7 @@ figure is an estimate from .noise of a baseband equivalent, because ngspice has 
 noise analysis. The model rows compare the real-number model, fitted to block runs of the
 extracted core at the same corner, with transistor runs of the slice. All values come from
 the runs of ``signoff run`` on ``signoff/bosun_notch.toml`` and ``signoff/core.toml`` that
-``.ci/run`` made on a clean clone of commit a2751c7, and the table is written from their
+``.ci/run`` made on a clean clone of commit 186a9d7, and the table is written from their
 ``spec/values.csv`` by ``tools/results_table.py --rst``.
 
 .. include:: characteristics_table.rst

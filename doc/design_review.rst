@@ -79,8 +79,9 @@ typical on the extracted core, outside CI; a run that has not been made yet is m
      - LO static in the wakeup bench, the sequencer as RTL in the slice benches, five mismatch
        samples, CPU time measured per bench.
      - CPU time table in the run-time document; with the model bench, the flow and the model's
-       fault the whole of .ci/run took 26.7 minutes on 8 cores with 151 CPU minutes of ngspice,
-       and 88.6 minutes held to 2 cores (targets 30 minutes and two hours)
+       fault the whole of .ci/run took 24.0 minutes on 8 cores with 151 CPU minutes of ngspice,
+       and 88.6 minutes held to 2 cores with the earlier, costlier model fault (targets 30
+       minutes and two hours)
    * - S1
      - A slice that wakes or sleeps ties the shared BF nodes of the slice that serves them to
        VCM through its hold switches.

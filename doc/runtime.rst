@@ -29,19 +29,23 @@ ripple run at typical (extracted core, 32 um switches) cut at 2.25 us, KLU gave 
 analysis against 103 s with the default solver, both on the same loaded machine. The noise bench
 keeps the default solver, because KLU breaks .noise.
 
-The whole of ``.ci/run`` on a clean clone of commit a2751c7 took 26.7 minutes of wall time on
-the 8-core machine (1602 s), and its ngspice runs 151 minutes of CPU time; the ripple bench's
+The whole of ``.ci/run`` on a clean clone of commit 186a9d7 took 24.0 minutes of wall time on
+the 8-core machine (1440 s), and its ngspice runs 151 minutes of CPU time; the ripple bench's
 eight runs take 46 of them, the notch bench's eighteen 28 and the model bench's three 10.5. The
-planted faults add 184 s after the benches. An earlier run, before the model bench, the flow
-and the model's fault, had taken 21.6 minutes (1297 s) and 146 CPU minutes, and the run before
-KLU, with 32 um switches and the first LO buffers, 45 minutes and 320 CPU minutes. Those runs
-differ in design and in machine load as well as in the solver, and the share of each was not
-separated; the side-by-side copy above gives the solver's share on one deck. On 2 cores the CPU
-time sets the wall time: ``.ci/run`` on a clean clone of commit a2751c7, held to two cores with
+planted faults add 79 s after the benches. The commit before it, whose model fault reran the
+notch bench at three corners, took 26.7 minutes (1602 s, faults 184 s) in one run and 30.2
+minutes (1810 s, faults 192 s) in another, on a slower machine (its tests took 97 s against
+75 s); the model fault now reruns one slice run at typical, and the model builds with four
+jobs. An earlier run, before the model bench, the flow and the model's fault, had taken 21.6
+minutes (1297 s) and 146 CPU minutes, and the run before KLU, with 32 um switches and the first
+LO buffers, 45 minutes and 320 CPU minutes. Those runs differ in design and in machine load as
+well as in the solver, and the share of each was not separated; the side-by-side copy above
+gives the solver's share on one deck. On 2 cores the CPU time sets the wall time: ``.ci/run``
+on a clean clone of commit a2751c7, with the costlier model fault, held to two cores with
 ``taskset -c 0,1``, took 88.6 minutes (5316 s) and gave the same figures.
 
 The model bench's CPU time is that of its five ngspice decks (block runs and the two transistor
-references); its Verilator build adds about 28 s a corner that the table does not count. The flow bench
+references); its Verilator build adds about 25 s of CPU a corner that the table does not count. The flow bench
 runs the OpenROAD flow, about a minute on two threads, when ``build/flow`` is not up to date.
 
 The handoff bench is not part of these runs. It joins two slices and runs one sequencer as its gate

@@ -33,7 +33,7 @@ probes, which need the schematic OTA and network, and the core's own row, core_p
 the loops of the extracted core.
 
 The figures come from the runs of `signoff run` on `signoff/bosun_notch.toml` and
-`signoff/core.toml` that `.ci/run` made on a clean clone of commit a2751c7, 27 minutes on 8 cores, ending SIGNOFF OPEN and SIGNOFF PASS. Each cell is the worst
+`signoff/core.toml` that `.ci/run` made on a clean clone of commit 186a9d7, 24 minutes on 8 cores, ending SIGNOFF OPEN and SIGNOFF PASS. Each cell is the worst
 run at that corner, mismatch samples included where the row draws them, and an empty cell is a
 corner that the row does not use. The source column is the netlist label that signoff writes
 for each row: it reads schematic for the rows of the slice configuration, whose LO buffers, bias
