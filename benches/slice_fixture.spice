@@ -23,7 +23,12 @@ cpd pd vss 50f
 cclk clk vss 50f
 cota_en ota_en vss 50f
 
+xloads out_ip out_in out_qp out_qn bf_ip bf_in bf_qp bf_qn vss slice_loads
+cready ready vss 10f
+.ends slice_fixture
+
 * ADC inputs and BF routing of a tiled array
+.subckt slice_loads out_ip out_in out_qp out_qn bf_ip bf_in bf_qp bf_qn vss
 cout_ip out_ip vss 0.5p
 cout_in out_in vss 0.5p
 cout_qp out_qp vss 0.5p
@@ -32,8 +37,7 @@ cbf_ip bf_ip vss 1p
 cbf_in bf_in vss 1p
 cbf_qp bf_qp vss 1p
 cbf_qn bf_qn vss 1p
-cready ready vss 10f
-.ends slice_fixture
+.ends slice_loads
 
 * four 25% LO phases per element through 50 ohm with 50 ps edges; element 2's LO is
 * late by lo2_lag degrees of the LO, which steers the notch

@@ -129,8 +129,9 @@ give the separating runs and the attempts. The noise figure is a stretch row and
 Typical curves
 --------------
 
-End-fire gain and S11 hold across the LO range (typical, extracted core, one run for each LO
-from 400 MHz to 1 GHz in steps of 100 MHz, RF at LO + 10 MHz and -40 dBm per port). The gain
+End-fire gain and S11 hold across the LO range (the endfire_lo runs in
+``build/signoff/datasheet_endfire``, typical, extracted core, one run for each LO from 400 MHz
+to 1 GHz in steps of 100 MHz, RF at LO + 10 MHz and -40 dBm per port). The gain
 stays between 25.6 and 25.8 dB and the S11 between -17.8 and -19.7 dB. The lower panel's depth
 comes from runs without mismatch and only shows how well two identical elements cancel; the
 depth to quote is the notch_depth row over mismatch.
@@ -138,7 +139,8 @@ depth to quote is the notch_depth row over mismatch.
 .. image:: endfire_lo_range.png
 
 The model's conversion gain against the angle of incidence, for one slice (two elements) and
-for two joined slices (four elements of alternating sign), at typical with a 500 MHz LO. One
+for two joined slices (four elements of alternating sign), at typical with a 500 MHz LO (the
+model bench's run in ``build/signoff/datasheet_model``, model fitted to the extracted core). One
 slice nulls broadside; two joined slices null broadside and plus and minus 30 degrees.
 
 .. image:: model_angle.png
@@ -146,11 +148,13 @@ slice nulls broadside; two joined slices null broadside and plus and minus 30 de
 The notch steered by element 2's LO, 90 degrees late, moves to -30 degrees. The curve is the
 model at typical and 400 MHz; the points are the transistors' peak and null in the model
 bench's own transistor run at the same corner and LO (extracted core), whose depth is
-25.1 dB against the model's 25.4 dB.
+25.1 dB against the model's 25.4 dB. Both come from the model bench's run in
+``build/signoff/datasheet_model``.
 
 .. image:: steered_notch.png
 
-Wake-up from PD release at typical (extracted core, LO static). The bias current settles within
+Wake-up from PD release at typical (the wakeup bench's run in
+``build/signoff/datasheet_wakeup``, extracted core, LO static). The bias current settles within
 0.1 us, the output common mode is within 1% of its final 0.298 V from 0.88 us, and READY rises
 at 1.56 us.
 
@@ -165,8 +169,8 @@ Power-down and wake-up
 ----------------------
 
 With PD high the clock is gated at the pin and the bias and the OTAs are off; the power-down
-current is at most 5 uA with the LO inputs held low (2.7 uA at
-fast_hot, CLK running). The sequencer counts edges of CLK after PD falls.
+current is at most 5 uA with the LO inputs held low (2.7 uA at fast_hot with CLK running, in
+the powerdown bench of the CI run named above, extracted core). The sequencer counts edges of CLK after PD falls.
 
 .. list-table::
    :header-rows: 1
@@ -225,9 +229,12 @@ the slice with the extracted core: the switch resistance with one switch held on
 at the gates at 400 MHz and 1 GHz, the OTA gain and poles and the feedback and BF values from
 currents injected into the BF pair and the outputs, and the pair's common mode from a current
 injected into both BF nodes. It writes them to ``model_params.txt`` in its run folder, in the
-format that ``tb/model_tb.sv`` reads (``+params=FILE``). At typical they are 26.8 ohm, a duty
+format that ``tb/model_tb.sv`` reads (``+params=FILE``). In the CI run named above, from the
+extracted core at typical, they are 26.8 ohm, a duty
 of 0.251 at 400 MHz, an OTA gain of 93.8 with poles at 4.05 MHz and 651 MHz, RF of 998 ohm, CF
 of 4.91 pF, 33.9 pF on each BF node and 66.2 pF of common-mode capacitance for each pair.
+The same run's model bench gives the model's figures against its transistor runs of the slice
+(extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +260,8 @@ of 4.91 pF, 33.9 pF on each BF node and 66.2 pF of common-mode capacitance for e
      - 24.23 dB
      - 23.39 dB
 
-The model's end-fire S11 is worse than the transistors' (-13.5 against -18.2 dB at typical).
+The model's end-fire S11 is worse than the transistors' (-13.5 against -18.2 dB at typical,
+the same run).
 The model takes the baseband nodes as constant over an LO period, while a BF node's time
 constant through the switch and the source, about 2.6 ns, is longer than the period at
 500 MHz; no run has yet separated the difference further. The S11 that the specification holds

@@ -2,9 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while the slice was designed and simulated, with its cause and the
-fix that was taken. The figures named here come from schematic runs in ngspice at the corner
-given, either block runs made while the cells were designed or the benches named beside them;
-none is from a model or an extracted layout.
+fix that was taken. The figures named here come from ngspice runs at the corner given, either
+block runs made while the cells were designed or the benches named beside them. They are
+schematic runs unless the entry says that the core was extracted or that a figure is the
+model's.
 
 Mixer switch resistance
 -----------------------
@@ -377,34 +378,40 @@ poles allows, because the current through CF reaches the output at high frequenc
 1/A as a second-order polynomial in s, weighted to equal relative error over 0.1 to 100 MHz,
 gives 93.8, 4.05 MHz and 651 MHz and reads 8.8% high in magnitude at 10 MHz; a fit up to 30 MHz
 gives a negative second-order term and no poles at all, so the band stays at 100 MHz. Against
-the measured ratio at 10 MHz the fitted one moves the model's end-fire gain by about 0.07 dB
-(block runs of the model bench at typical, evaluated with both).
+the measured ratio at 10 MHz the fitted one moves the model's end-fire gain by about 0.07 dB.
+Both figures come from the model bench's block runs at typical on the extracted core (a hand
+run of its decks with signoff's corner header), with the model's equations evaluated once with
+each ratio.
 
 Model against the transistors
 -----------------------------
 
-The first model run at typical (``signoff sim signoff/bosun_notch.toml model``) read the
+The first model run (``signoff sim signoff/bosun_notch.toml model``, the model fitted to block
+runs of the extracted core and compared with transistor runs of it) read at typical the
 end-fire gain 0.61 dB above the transistors (26.24 against 25.63 dB), with 0.05 and 0.21 dB at
 slow_cold and fast_hot, inside the limit of 1 dB. Its end-fire S11 is worse than the
-transistors' (-13.5 against -18.2 dB at typical, port at 36 + j9 ohm against 41 + j6 ohm). The
+transistors' (-13.5 against -18.2 dB at typical, where the transistors' port reads
+40.8 + j6.4 ohm). The
 model takes the BF nodes as constant over an LO period, and the node's time constant through the
 switch and source is about 2.6 ns against an LO period of 2 ns; no run has separated the two
 further. The steered depth at 90 degrees and 400 MHz agrees within 0.31, 1.19 and 0.85 dB.
 
 The LO duty is read at the gates half-way between the switch's source level (VCM) and VDDD,
 where half of the full overdrive is reached; at typical it is 0.251 at 400 MHz and 0.253 at
-1 GHz. A gate transient at 500 MHz at typical reads 0.255 at VDDD/2 and 0.252 at the level
-used, so the choice moves the duty by about 1%.
+1 GHz. A hand run of the bench's duty deck at 500 MHz (typical, extracted core) reads 0.255 at
+VDDD/2 and 0.252 at the level used, so the choice moves the duty by about 1%.
 
 Model fault
 -----------
 
 The planted fault that moves the model takes the last inverter of the 90 degree LO chain from
 the second stage, so that the 90 degree gates are high for three quarters of the period. With
-it applied to a copy, the model bench at typical fits a duty of 0.376 and a switch resistance of
+it applied to a copy, the model bench at typical (``signoff sim signoff/bosun_notch.toml model``,
+block runs on the extracted core) fits a duty of 0.376 and a switch resistance of
 6.2 ohm (the 90 degree switch is on with the LO held low) and prints an end-fire gain of
 30.17 dB in place of 26.24 dB, while the transistors read 18.06 dB of end-fire gain in the notch
-bench and 18.06 dB of tone gain in the slice bench, both below the limit of 20 dB. The fault
+bench and 18.06 dB of tone gain in the slice bench (``signoff sim`` at typical on the same copy,
+extracted core), both below the limit of 20 dB. The fault
 entry names function_typical, the slice bench's row at typical, which is one run of about 80 s
 where endfire_gain would rerun the notch bench at three corners.
 

@@ -1,6 +1,8 @@
 model bench block run: TIA loop gain, feedback, BF load and the pair's common mode
-.include root/benches/model/static.spice
+.include root/benches/model/biased.spice
+.include root/benches/model/lo_held.spice
 
+* port 1 as in the benches: 50 ohm source behind 1 nF
 rrf1 rf1 cpl1 50
 crf1 cpl1 0 1n
 

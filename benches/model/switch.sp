@@ -1,5 +1,6 @@
 model bench block run: element 1's 0 degree switch held on, 1 A into port 1 at 1 MHz
-.include root/benches/model/static.spice
+.include root/benches/model/biased.spice
+.include root/benches/model/lo_held.spice
 
 irf1 0 rf1 dc 0 ac 1
 
