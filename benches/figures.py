@@ -16,6 +16,14 @@ SOURCE_OHMS = 50.0
 CLOCK_HZ = 20e6
 OUTPUTS = ["v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)"]
 
+# windows of the LO-running benches: the LO starts at 2 us (1 us in the steering runs), and each
+# window opens 50 ns after the LO starts or the tone flips; the decks stop at the last window's end
+NOTCH_WINDOWS = ((2.05e-6, 2.15e-6), (2.2e-6, 2.3e-6))
+STEER_WINDOWS = ((1.05e-6, 1.15e-6), (1.2e-6, 1.3e-6))
+SLICE_WINDOW = (2.05e-6, 2.25e-6)
+RIPPLE_WINDOW = (2.05e-6, 3.05e-6)
+POWER_WINDOW = (2.05e-6, 2.1e-6)
+
 
 def iq_amplitude(columns, frequency, start, stop, others):
     """Peak amplitude of the I/Q pair at one frequency: the rms of the I and Q differential tones."""
@@ -43,9 +51,9 @@ def require_ready(columns, vddd, start):
 
 
 def notch(folder, vddd):
-    """End-fire window, then broadside after element 2 flips to in phase at 2.25 us."""
+    """End-fire window, then broadside after element 2 flips to in phase at 2.15 us."""
     lo_hz, rf_hz, dbm = 500e6, 510e6, -40.0
-    endfire_window, broadside_window = (2.15e-6, 2.25e-6), (2.4e-6, 2.5e-6)
+    endfire_window, broadside_window = NOTCH_WINDOWS
     others = [lo_hz, CLOCK_HZ]
     names = ["time", *OUTPUTS, "v(rf1)", "i(visense1)", "v(ready)"]
     columns = tone.read_wrdata(os.path.join(folder, "notch.txt"), names)
@@ -66,11 +74,11 @@ def notch(folder, vddd):
 
 def steer(folder, lo_hz, lags):
     """Element 2's LO late by each lag: the peak state (element 2's tone 180 - lag ahead of
-    element 1's), then the null state (lag behind) after a flip at 1.25 us. Depth is peak
+    element 1's), then the null state (lag behind) after a flip at 1.15 us. Depth is peak
     over null output, gain is the peak output over the available voltage, and S11 is port
     1's in the peak state. With no lag the peak state is end-fire and the null broadside."""
     rf_hz = lo_hz + 10e6
-    peak_window, null_window = (1.15e-6, 1.25e-6), (1.4e-6, 1.5e-6)
+    peak_window, null_window = STEER_WINDOWS
     others = [lo_hz]
     available = tone.dbm_to_available_peak(-40.0, SOURCE_OHMS)
     runs = {"depth_db": [], "gain_db": [], "s11_db": []}
@@ -108,7 +116,7 @@ def named(bench, figures):
 def slice_function(folder, vddd):
     lo_hz, tone_hz, blocker_hz = 500e6, 510e6, 505e6
     tone_dbm, blocker_dbm = -50.0, -30.0
-    start, stop = 2.15e-6, 2.35e-6
+    start, stop = SLICE_WINDOW
     others = [lo_hz, CLOCK_HZ, tone_hz - lo_hz, blocker_hz - lo_hz]
     columns = tone.read_wrdata(os.path.join(folder, "function.txt"), ["time", *OUTPUTS, "v(ready)"])
     require_ready(columns, vddd, start)
@@ -123,7 +131,7 @@ def slice_function(folder, vddd):
 
 def ripple(folder, vddd):
     lo_hz, ripple_hz = 1e9, 1e6
-    start, stop = 2.15e-6, 3.15e-6
+    start, stop = RIPPLE_WINDOW
     others = [lo_hz, CLOCK_HZ]
     columns = tone.read_wrdata(os.path.join(folder, "ripple.txt"), ["time", *OUTPUTS, "v(ready)"])
     require_ready(columns, vddd, start)
@@ -135,7 +143,7 @@ def ripple(folder, vddd):
 
 def power(folder, vddd):
     lo_hz = 1e9
-    start, stop = 2.15e-6, 2.25e-6
+    start, stop = POWER_WINDOW
     columns = tone.read_wrdata(os.path.join(folder, "power.txt"),
                                ["time", "i(vsupply_a)", "i(vsupply_d)", "v(vdda)", "v(vddd)"])
     time = columns["time"]

@@ -54,5 +54,6 @@ run
 wrdata handoff.txt v(a_out_ip) v(a_out_in) v(b_out_ip) v(b_out_in) v(a_ready) v(b_ready)
 * run time for the CPU table
 rusage all
+shell sh ../../../../../../tools/cpu_seconds.sh
 .endc
 .end

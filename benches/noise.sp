@@ -65,5 +65,6 @@ let nf_db = 10*log10(total/sources)
 echo "nf_dsb_db = $&nf_db"
 * run time for the CPU table
 rusage all
+shell sh ../../../../../../tools/cpu_seconds.sh
 .endc
 .end

@@ -14,7 +14,7 @@ bosun-notch notch bench: end-fire gain, end-fire s11 and notch depth at 500 MHz 
 * (end-fire) until flip_time, then in phase (broadside). The flip falls on a zero
 * crossing, and one run serves both so that the sequencer's co-simulation is never reset.
 * The tones start on a zero crossing shortly before the LO; earlier they would only cost time.
-.param rf_freq=510e6 rf_dbm=-40 rf_start=1.9u flip_time=2.25u
+.param rf_freq=510e6 rf_dbm=-40 rf_start=1.9u flip_time=2.15u
 .param rf_open={2*sqrt(2*50*1e-3*pwr(10, rf_dbm/10))}
 
 xfixture rf1 rf2 lo1_0 lo1_90 lo1_180 lo1_270 lo2_0 lo2_90 lo2_180 lo2_270
@@ -37,8 +37,11 @@ crf2 cpl2 rf2 1n
 .ic v(rf1)={vdd/4} v(rf2)={vdd/4}
 
 * KLU: the same waveforms as the default sparse solver, in less CPU time on the extracted core
-.option klu method=trap reltol=1e-3 trtol=30 xtrtol=30 chgtol=1e-12
-.tran 1n 2.5u 2.14u 1n
+* trtol 7 with chgtol at its default, from the notch convergence runs at fast_hot and on typical
+* sample 1 (design notes): ngspice's own tolerances, trtol 1 with the co-simulation, moved gain and
+* S11 by under 0.03 dB and the sample's depth by 0.95 dB
+.option klu method=trap reltol=1e-3 trtol=7 xtrtol=7
+.tran 1n 2.3u 2.04u 1n
 
 .control
 set wr_singlescale
@@ -48,5 +51,6 @@ run
 wrdata notch.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf1) i(visense1) v(ready)
 * run time for the CPU table
 rusage all
+shell sh ../../../../../../tools/cpu_seconds.sh
 .endc
 .end

@@ -28,8 +28,10 @@ crf2 cpl2 rf2 1n
 .ic v(rf1)={vdd/4} v(rf2)={vdd/4}
 
 * KLU: the same waveforms as the default sparse solver, in less CPU time on the extracted core
-.option klu method=trap reltol=1e-3 trtol=30 xtrtol=30 chgtol=1e-12
-.tran 1n 2.25u 2.14u 1n
+* trtol 7 with chgtol at its default, from the power convergence run at typical (design notes):
+* ngspice's own tolerances moved the figure by 0.013 mW
+.option klu method=trap reltol=1e-3 trtol=7 xtrtol=7
+.tran 1n 2.1u 2.04u 1n
 
 .control
 set wr_singlescale
@@ -39,5 +41,6 @@ run
 wrdata power.txt i(vsupply_a) i(vsupply_d) v(vdda) v(vddd)
 * run time for the CPU table
 rusage all
+shell sh ../../../../../../tools/cpu_seconds.sh
 .endc
 .end

@@ -38,5 +38,6 @@ let total_ua = -1e6*(current_a + current_d)
 echo "current_ua = $&total_ua"
 * run time for the CPU table
 rusage all
+shell sh ../../../../../../tools/cpu_seconds.sh
 .endc
 .end

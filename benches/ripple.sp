@@ -31,8 +31,11 @@ crf2 cpl2 rf2 1n
 .ic v(rf1)={vdd/4} v(rf2)={vdd/4}
 
 * KLU: the same waveforms as the default sparse solver, in less CPU time on the extracted core
+* these options are not converged: chgtol 1e-12 leaves the LO buffers' small nodes without step
+* control, and the figure reads up to ten times high. The converged runs (ngspice's own tolerances)
+* are in the design notes; eighteen of them do not fit CI's time, so both ripple rows stay open.
 .option klu method=trap reltol=1e-3 trtol=30 xtrtol=30 chgtol=1e-12
-.tran 1n 3.15u 2.14u 1n
+.tran 1n 3.05u 2.04u 1n
 
 .control
 set wr_singlescale
@@ -42,5 +45,6 @@ run
 wrdata ripple.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(ready)
 * run time for the CPU table
 rusage all
+shell sh ../../../../../../tools/cpu_seconds.sh
 .endc
 .end

@@ -36,8 +36,10 @@ crf2 cpl2 rf2 1n
 .ic v(rf1)={vdd/4} v(rf2)={vdd/4}
 
 * KLU: the same waveforms as the default sparse solver, in less CPU time on the extracted core
-.option klu method=trap reltol=1e-3 trtol=30 xtrtol=30 chgtol=1e-12
-.tran 1n 2.35u 2.14u 1n
+* trtol 7 with chgtol at its default, from the slice convergence run at fast_hot (design notes):
+* ngspice's own tolerances moved the figure by 0.001 dB
+.option klu method=trap reltol=1e-3 trtol=7 xtrtol=7
+.tran 1n 2.25u 2.04u 1n
 
 .control
 set wr_singlescale
@@ -47,5 +49,6 @@ run
 wrdata function.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(ready)
 * run time for the CPU table
 rusage all
+shell sh ../../../../../../tools/cpu_seconds.sh
 .endc
 .end

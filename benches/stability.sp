@@ -174,6 +174,7 @@ if op_good eq 1
 end
 * run time for the CPU table
 rusage all
+shell sh ../../../../../../tools/cpu_seconds.sh
 .endc
 
 .end

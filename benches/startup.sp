@@ -76,5 +76,6 @@ if i_ramp > 0 and i_reference > 0
 else
   echo "ramp run failed: i_ramp $&i_ramp"
 end
+shell sh ../../../../../../tools/cpu_seconds.sh
 .endc
 .end

@@ -7,7 +7,9 @@
 * fallback then drops the initial charge of the coupling capacitors.
 .param lag=45 rf_dbm=-40 lo_start=1u rf_start=0.9u
 .param rf_freq={lo_freq+10e6} rf_open={2*sqrt(2*50*1e-3*pwr(10, rf_dbm/10))}
-.param flip_time={rf_start+(floor(2*(1.25u-rf_start)*rf_freq)/2+lag/360)/rf_freq}
+* the flip is the first zero crossing of element 2's tone from 1.15 us on; the small offset keeps
+* an exact half period from rounding down to the one before
+.param flip_time={rf_start+((floor(2*(1.15u-rf_start)*rf_freq-1e-6)+1)/2+lag/360)/rf_freq}
 
 xfixture rf1 rf2 lo1_0 lo1_90 lo1_180 lo1_270 lo2_0 lo2_90 lo2_180 lo2_270
 + out_ip out_in out_qp out_qn bf_ip bf_in bf_qp bf_qn pd ota_en clk 0 vdda vddd 0 slice_fixture
@@ -32,7 +34,10 @@ crf2 cpl2 rf2 1n
 .ic v(rf1)={vdd/4} v(rf2)={vdd/4}
 
 * KLU: the same waveforms as the default sparse solver, in less CPU time on the extracted core
-.option klu method=trap reltol=1e-3 trtol=30 chgtol=1e-12
+* ngspice's own tolerances, from the convergence runs of steer at fast_hot, steer500 at typical,
+* endfire1g at fast_hot and the model bench at typical (design notes): trtol 1 moved no figure
+* by more than 0.08 dB
+.option klu method=trap reltol=1e-3
 
 .control
 set wr_singlescale
@@ -41,9 +46,10 @@ save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf1) i(visense1)
 foreach run_lag $lags
   alterparam lag=$run_lag
   reset
-  tran 1n 1.5u 1.14u 1n
+  tran 1n 1.3u 1.04u 1n
   wrdata steer_{$run_lag}.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf1) i(visense1)
   * run time for the CPU table
   rusage all
 end
+shell sh ../../../../../../tools/cpu_seconds.sh
 .endc

@@ -85,7 +85,8 @@ cj_bf_qn j_bf_qn 0 2p
 .ic v(s_c1)={vdd/4} v(s_c2)={vdd/4} v(a_c1)={vdd/4} v(a_c2)={vdd/4} v(b_c1)={vdd/4} v(b_c2)={vdd/4}
 
 * KLU: the same waveforms as the default sparse solver, in less CPU time on the extracted core
-.option klu method=trap reltol=1e-3 trtol=30 chgtol=1e-12
+* ngspice's own tolerances, from the tiastart convergence run at slow_cold (design notes)
+.option klu method=trap reltol=1e-3
 .tran 1n 0.4u 0 1n
 
 .control
@@ -134,5 +135,6 @@ rusage all
 let s_vcm = v(xs.vcm)
 let a_vcm = v(xa.vcm)
 wrdata tiastart_edge_high_static.txt v(s_out_ip) v(s_out_in) v(s_out_qp) v(s_out_qn) s_vcm v(a_out_ip) v(a_out_in) v(a_out_qp) v(a_out_qn) a_vcm
+shell sh ../../../../../../tools/cpu_seconds.sh
 .endc
 .end

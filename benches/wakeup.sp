@@ -37,5 +37,6 @@ let bias_i = @n.xdut.xanalog.xbias.xmout_i.nsg13_lv_nmos[ids]
 wrdata wakeup.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(ready) bias_i
 * run time for the CPU table
 rusage all
+shell sh ../../../../../../tools/cpu_seconds.sh
 .endc
 .end

@@ -28,8 +28,9 @@ def s11_db(impedance):
 
 def endfire_run(run_folder, lo_hz, gain, depth, impedance):
     rf_hz = lo_hz + 10e6
-    time = np.linspace(1.14e-6, 1.5e-6, 72001)
-    amplitude = np.where(time < 1.25e-6, gain * AVAILABLE, gain * AVAILABLE / depth)
+    (start, flip), (_, stop) = figures.STEER_WINDOWS
+    time = np.linspace(start - 10e-9, stop, 52001)
+    amplitude = np.where(time < flip, gain * AVAILABLE, gain * AVAILABLE / depth)
     phase = 2 * math.pi * 10e6 * time
     carrier = np.exp(1j * (2 * math.pi * rf_hz * time + 0.4))
     columns = {"time": time,
@@ -208,8 +209,9 @@ def model_run(run_folder, sweep_text, gain=20.0, depth=10.0):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "angle_sweep.txt").write_text(sweep_text)
     rf_hz = 410e6
-    time = np.linspace(1.14e-6, 1.5e-6, 72001)
-    amplitude = np.where(time < 1.25e-6, gain * AVAILABLE, gain * AVAILABLE / depth)
+    (start, flip), (_, stop) = figures.STEER_WINDOWS
+    time = np.linspace(start - 10e-9, stop, 52001)
+    amplitude = np.where(time < flip, gain * AVAILABLE, gain * AVAILABLE / depth)
     phase = 2 * math.pi * 10e6 * time
     carrier = np.exp(1j * 2 * math.pi * rf_hz * time)
     write(folder / "steer_90.txt",

@@ -32,8 +32,9 @@ def outputs(time, amplitude_i, amplitude_q, frequency, common=0.3):
 
 
 def notch_file(path, endfire, broadside, impedance, ready=VDDD):
-    time = np.linspace(2.14e-6, 2.5e-6, 72001)
-    amplitude = np.where(time < 2.25e-6, endfire, broadside)
+    (start, flip), (_, stop) = figures.NOTCH_WINDOWS
+    time = np.linspace(start - 10e-9, stop, 52001)
+    amplitude = np.where(time < flip, endfire, broadside)
     current = 1e-4 * np.cos(2 * math.pi * 510e6 * time + 0.3)
     voltage = np.real(impedance * 1e-4 * np.exp(1j * (2 * math.pi * 510e6 * time + 0.3)))
     phase = 2 * math.pi * 10e6 * time
@@ -73,7 +74,8 @@ def test_notch_missing_run_fails(tmp_path):
 
 
 def function_file(path, tone_gain, blocker_gain):
-    time = np.linspace(2.14e-6, 2.35e-6, 42001)
+    start, stop = figures.SLICE_WINDOW
+    time = np.linspace(start - 10e-9, stop, 42001)
     tone_out = tone_gain * tone.dbm_to_available_peak(-50)
     blocker_out = blocker_gain * tone.dbm_to_available_peak(-30)
     tone_part = outputs(time, tone_out, tone_out, 10e6, common=0.15)
@@ -97,14 +99,16 @@ def test_function_takes_the_lesser(tmp_path, tone_gain, blocker_gain, expected):
 
 @pytest.mark.parametrize("ripple_i, ripple_q", [(150e-6, 40e-6), (40e-6, 150e-6)])
 def test_ripple_takes_the_larger(tmp_path, ripple_i, ripple_q):
-    time = np.linspace(2.14e-6, 3.15e-6, 20001)
+    start, stop = figures.RIPPLE_WINDOW
+    time = np.linspace(start - 10e-9, stop, 20001)
     columns = {"time": time, **outputs(time, ripple_i, ripple_q, 1e6), "v(ready)": np.full_like(time, VDDD)}
     write(tmp_path / "ripple.txt", columns)
     assert figures.ripple(str(tmp_path), VDDD)["ripple.output_uv"] == pytest.approx(150, abs=0.5)
 
 
 def test_power_of_both_supplies(tmp_path):
-    time = np.linspace(2.14e-6, 2.25e-6, 11001)
+    start, stop = figures.POWER_WINDOW
+    time = np.linspace(start - 10e-9, stop, 11001)
     wobble = np.sin(2 * math.pi * 1e9 * time)
     columns = {"time": time, "i(vsupply_a)": -5e-3 + 1e-3 * wobble, "i(vsupply_d)": -1e-3 + 0 * time,
                "v(vdda)": 1.2 + 0 * time, "v(vddd)": 1.1 + 0 * time}
@@ -235,8 +239,9 @@ def test_handoff_late_ready_fails(tmp_path):
 
 def steer_file(path, lo_hz, peak, null, impedance):
     rf_hz = lo_hz + 10e6
-    time = np.linspace(1.14e-6, 1.5e-6, 72001)
-    amplitude = np.where(time < 1.25e-6, peak, null)
+    (start, flip), (_, stop) = figures.STEER_WINDOWS
+    time = np.linspace(start - 10e-9, stop, 52001)
+    amplitude = np.where(time < flip, peak, null)
     current = 1e-4 * np.cos(2 * math.pi * rf_hz * time - 0.7)
     voltage = np.real(impedance * 1e-4 * np.exp(1j * (2 * math.pi * rf_hz * time - 0.7)))
     phase = 2 * math.pi * 10e6 * time

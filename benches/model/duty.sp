@@ -27,5 +27,6 @@ foreach frequency 400e6 1e9
   * run time for the CPU table
   rusage all
 end
+shell sh ../../../../../../tools/cpu_seconds.sh
 .endc
 .end

@@ -33,5 +33,6 @@ ac dec 20 1e5 3e9
 wrdata loop_cm.txt v(bf_ip) v(bf_in) v(out_ip) v(out_in)
 * run time for the CPU table
 rusage all
+shell sh ../../../../../../tools/cpu_seconds.sh
 .endc
 .end

@@ -12,5 +12,6 @@ ac lin 1 1e6 1e6
 wrdata switch.txt v(rf1) v(bf_ip)
 * run time for the CPU table
 rusage all
+shell sh ../../../../../../tools/cpu_seconds.sh
 .endc
 .end
