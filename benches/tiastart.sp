@@ -85,7 +85,8 @@ cj_bf_qn j_bf_qn 0 2p
 .ic v(s_c1)={vdd/4} v(s_c2)={vdd/4} v(a_c1)={vdd/4} v(a_c2)={vdd/4} v(b_c1)={vdd/4} v(b_c2)={vdd/4}
 
 * KLU: the same waveforms as the default sparse solver, in less CPU time on the extracted core
-* ngspice's own tolerances, from the tiastart convergence run at slow_cold (design notes)
+* ngspice's own tolerances, from the tiastart convergence run at slow_cold (design notes): with
+* trtol 1 every case settled at the same time
 .option klu method=trap reltol=1e-3
 .tran 1n 0.4u 0 1n
 

@@ -10,6 +10,11 @@ mixers and the whole slice. The core is the extracted one, with its fingers merg
 design is the one with 48 um switches and the larger LO buffer stages. A limit is the
 specification's, and every row held at every crossing.
 
+These runs were made with the LO benches' earlier tolerances (chgtol 1e-12), before the
+convergence runs of the design notes, and have not been repeated. At the locked corners the
+converged tolerances moved the end-fire gain by up to 0.4 dB and S11 by up to 2.3 dB, in either
+direction, so the weakest crossing's S11 (-10.1 dB) is not shown to hold until it is run again.
+
 .. list-table::
    :header-rows: 1
 

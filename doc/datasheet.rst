@@ -116,15 +116,16 @@ figure is an estimate from .noise of a baseband equivalent, because ngspice has 
 noise analysis. The model rows compare the real-number model, fitted to block runs of the
 extracted core at the same corner, with transistor runs of the slice. All values come from
 the runs of ``signoff run`` on ``signoff/bosun_notch.toml`` and ``signoff/core.toml`` that
-``.ci/run`` made on a clean clone of commit 186a9d7, and the table is written from their
+``.ci/run`` made on a clean clone of commit 4807164, and the table is written from their
 ``spec/values.csv`` by ``tools/results_table.py --rst``.
 
 .. include:: characteristics_table.rst
 
-Supply ripple over mismatch is not met. One of five fixed-seed samples at typical reads 311 uV
-against at most 200 uV, with the LO at 1 GHz. The ripple comes through VDDD on the LO buffers
-and is turned into a differential output by mismatch between their chains; the design notes
-give the separating runs and the attempts. The noise figure is a stretch row and is not met.
+The supply ripple rows are not signed off. The ripple bench's figures in the table were read
+with tolerances under which the LO buffers' edges have no step control, and they read up to ten
+times too high. With ngspice's own tolerances, in runs outside CI recorded in the design notes, typical
+sample 1 reads 57.7 uV, the five slow_cold samples 51.1 to 169.0 uV and the five fast_hot
+samples 11.4 to 69.7 uV, against at most 200 uV; those runs cost more CPU time than CI holds. The noise figure is a stretch row and is not met.
 
 Typical curves
 --------------
@@ -159,6 +160,13 @@ Wake-up from PD release at typical (the wakeup bench's run in
 at 1.56 us.
 
 .. image:: wakeup.png
+
+The end-fire and steering curves were made with the LO benches' earlier tolerances
+(chgtol 1e-12), before the convergence runs of the design notes, and have not been made again.
+At typical and 500 MHz
+those tolerances read the end-fire gain 0.4 dB lower and S11 2.4 dB lower than the converged
+ones in the characteristics table, and the transistors' steered depth at 400 MHz 0.5 dB higher
+(24.55 dB converged).
 
 The curves are made by ``make datasheet-curves``, which runs the end-fire sweep
 (``sweeps/datasheet.toml``), the wakeup bench and the model bench at typical into

@@ -75,6 +75,143 @@ Against ngspice's default tolerances the notch bench at typical then reads the e
 0.21 dB higher (24.74 against 24.53 dB), S11 0.23 dB lower (-25.45 against -25.22 dB) and the
 nominal depth 1.6 dB higher, small beside the margins to the limits but on the optimistic side.
 
+That choice was wrong, and the trials could not show it, because they compared run times and the
+notch figures of one nominal run but never the ripple figure. chgtol is the floor of the charge
+tolerance in ngspice's truncation control, and at 1e-12 C it is larger than the whole charge of
+the LO buffers' internal nodes of a few femtofarads, so those nodes had no step control at all.
+The buffers' edges were then placed by the source breakpoints and the largest step alone, trtol
+stopped mattering (7 and 30 gave the same ripple figure to five digits in R24), and an edge's position
+in the time grid moved with the supply ripple. In the design review's runs (R24) on CI's worst
+ripple sample (typical sample 1, the LO at 1 GHz) the ripple bench read 310.9 uV on I and 73.2 uV
+on Q with those options, and 31.5 and 58.3 uV with ngspice's own, whose trtol is 1 with the
+co-simulation in the circuit, and the notch bench's typical sample 1 moved 0.37 dB in gain and
+2.3 dB in S11.
+
+Every bench that runs the LO now takes its options from a convergence run on its worst case: the
+bench's figures with the chosen options against a run with clearly tighter ones, within a bound
+set small against the margin to the limit. The runs are copies of the signoff run folders of
+``signoff sim signoff/bosun_notch.toml BENCH --corner CORNER``, run by ngspice in the copy with
+signoff's start-up file, the copies keeping the folder's link to the sequencer's compiled logic.
+A first set of copies lacked that link, so the slice never woke, and its readings were
+discarded. The model bench's runs are ``signoff sim`` runs of the project and of a copy whose
+steering runs take trtol 1. Each deck's options line names its run here.
+
+The chosen options are trtol 7 with chgtol at its default in the benches with the co-simulation,
+and ngspice's own tolerances (also trtol 7 with chgtol at its default) in those without it. The
+tighter run is ngspice's own tolerances in the first, whose trtol is then 1, and trtol 1 in the
+second. Each figure is given as chosen, tighter and, where the bench's windows were moved
+earlier (see "LO running time"), with the chosen options and the earlier timing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, worst case
+     - figure
+     - chosen
+     - tighter
+     - earlier timing
+     - bound
+   * - notch, fast_hot
+     - gain, S11, depth (dB)
+     - 25.390, -13.948, 112.6
+     - 25.390, -13.922, 112.6
+     - 25.390, -13.947, 125.2
+     - 0.05, 0.5, 1 dB
+   * - notch, typical sample 1
+     - gain, S11, depth (dB)
+     - 26.013, -15.546, 49.00
+     - 26.026, -15.566, 49.94
+     -
+     - 0.05, 0.5, 1 dB
+   * - slice, fast_hot
+     - function (dB)
+     - 25.399
+     - 25.398
+     - 25.399
+     - 0.05 dB
+   * - power, typical
+     - total (mW)
+     - 11.852
+     - 11.839
+     - 11.853
+     - 0.1 mW
+   * - steer (400 MHz), fast_hot
+     - depth, gain, S11 (dB), worst of 45 and 90 degrees
+     - 23.415, 25.307, -15.464
+     - 23.413, 25.336, -15.467
+     - 23.414, 25.307, -15.475
+     - 1, 0.05, 0.5 dB
+   * - steer500, typical
+     - depth, gain, S11 (dB)
+     - 26.480, 25.964, -16.952
+     - 26.467, 25.972, -16.950
+     - 26.477, 25.966, -16.938
+     - 1, 0.05, 0.5 dB
+   * - endfire1g, fast_hot
+     - gain, S11 (dB)
+     - 25.364, -14.585
+     - 25.361, -14.659
+     - 25.364, -14.571
+     - 0.05, 0.5 dB
+   * - model, typical
+     - gain error, steered error (dB); the transistor references' gain and steered depth
+     - 0.246, 0.854; 25.996, 24.546
+     - 0.238, 0.807; 26.004, 24.592
+     -
+     - 0.05 dB
+   * - tiastart, slow_cold
+     - settling (us)
+     - 0.398
+     - 0.398, every case the same
+     -
+     - 0.02 us
+
+The notch bench's depth at fast_hot is that of a nominal slice, whose broadside output is a
+settling residue 112 dB below the end-fire output 50 ns after the flip and 125 dB below it
+150 ns after. A residue 112 dB down moves a depth of 50 dB by under 0.01 dB, so the earlier
+window serves every mismatch sample. The tiastart bench keeps its timing, since its figure is the
+settling itself. The model bench's duty deck already runs ngspice's own tolerances with a 2 ps
+step, and no tighter run of it was made.
+
+The runs were made while other runs loaded the machine, so their times are not the CPU table's.
+On typical sample 1 the notch bench took 249 s of CPU with the chosen options and 455 s with the
+tighter ones, and the tiastart bench 1641 s at slow_cold with the chosen ones and 2643 s with the tighter ones.
+
+LO running time
+---------------
+
+The LO edges set the time step, so a bench's CPU time follows its microseconds of running LO,
+and the converged options cost about twice as much for each of them. The LO benches let the LO
+run 150 ns before each window. Their windows now open 50 ns after the LO starts or element 2's
+tone flips, and the decks stop at the last window's end:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - windows (us)
+     - running LO (us)
+   * - notch
+     - 2.05 to 2.15, 2.2 to 2.3 (from 2.15 to 2.25, 2.4 to 2.5)
+     - 0.3 (0.5)
+   * - slice
+     - 2.05 to 2.25 (2.15 to 2.35)
+     - 0.25 (0.35)
+   * - power
+     - 2.05 to 2.1, one clock period (2.15 to 2.25)
+     - 0.1 (0.25)
+   * - ripple
+     - 2.05 to 3.05 (2.15 to 3.15)
+     - 1.05 (1.15)
+   * - steering runs, each lag
+     - 1.05 to 1.15, 1.2 to 1.3 (1.15 to 1.25, 1.4 to 1.5)
+     - 0.3 (0.5)
+
+The earlier timing's windows, 100 ns later, show the settling: on each bench's worst case they
+read the same figures within the bounds of the convergence table above. The steering runs'
+flip is the first zero crossing of element 2's tone from 1.15 us on, and the expression keeps a
+whole number of half periods from rounding down to the crossing before.
+
 Co-simulation after reset
 -------------------------
 
@@ -133,6 +270,69 @@ running against 0.41 uA with CLK held, a share of the powerdown figure that the 
 
 Supply ripple over mismatch
 ---------------------------
+
+With ngspice's own tolerances (trtol 1 with the co-simulation, chgtol at its default) the ripple
+bench reads the row's samples as follows, each a copy of the signoff run folder of
+``signoff sim signoff/bosun_notch.toml ripple --corner typical,slow_cold,fast_hot`` with the
+options replaced and the window opened 50 ns after the LO starts, the LO at 1 GHz, on the
+extracted core. Each cell gives the I and Q amplitudes at 1 MHz, and the figure is the larger:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sample 1
+     - sample 2
+     - sample 3
+     - sample 4
+     - sample 5
+   * - typical
+     - 30.7, 57.7 uV
+     - not run
+     - not run
+     - not run
+     - not run
+   * - slow_cold
+     - 56.0, 95.4 uV
+     - 127.4, 169.0 uV
+     - 6.7, 74.5 uV
+     - 165.4, 67.9 uV
+     - 29.0, 51.1 uV
+   * - fast_hot
+     - 11.4, 10.0 uV
+     - 37.0, 60.7 uV
+     - 15.5, 60.9 uV
+     - 69.7, 37.3 uV
+     - 14.5, 45.2 uV
+
+Typical samples 2 to 5 were stopped to leave the machine to the CI run, and the nominal runs were
+not made with these tolerances. Every sample that was run holds the limit of 200 uV, and two at
+slow_cold exceed the design's target of 100 uV (169.0 and 165.4 uV), so the LO chains' matching,
+and then the LO supply, are still needed.
+
+The tolerances were checked on two samples. trtol 3 in place of 1 read 34.1 and 62.1 uV on
+typical sample 1, and 55.7 and 96.1 uV on slow_cold sample 1. The design review's runs of typical
+sample 1 with the earlier window, 150 ns after the LO starts (R24), read 31.5 and 58.3 uV with
+ngspice's own tolerances and 31.8 and 60.1 uV with reltol 1e-4 and a 10 ps step. The earlier
+window thus agrees with the later one within 0.8 uV, which shows the bench's settling, and the
+tighter run agrees with ngspice's own tolerances within 1.8 uV.
+
+A converged ripple run took 2700 to 2880 s of CPU (233000 to 240000 time points), against 650
+to 710 s with chgtol 1e-12 in the CI run, because the step control now follows every edge of the
+eight LO chains. The row's eighteen runs (five samples and the nominal run at three corners)
+then need about 840 CPU minutes, more than CI's two hours on 8 cores can hold beside the other
+benches (see the CPU table in doc/runtime.rst), so CI's ripple bench keeps the old options, and
+both ripple rows stay open in the pending list. The frequency check of the worst samples at 400
+and 500 MHz, the resizing of the LO chains and the LO supply wait for a ripple run that CI can
+hold. trtol 3, which read within 4.4 uV, would still need about 600 CPU minutes.
+
+Every figure that follows in this entry was read with chgtol 1e-12, under which the LO buffers'
+edges had no step control (see "Truncation tolerance with XSPICE devices"). Those figures are not
+the circuit's and read up to ten times too high. The separation of the ripple paths and the
+attempts were not run again with converged tolerances, because each case is a ripple run of
+about 50 CPU minutes and the row's own samples came first. The conclusions that rest on them,
+that the ripple comes through VDDD on the LO buffers and that the buffers' kept sizes are the
+best of those tried, are therefore not shown. The figures are kept as they were read.
 
 The nominal ripple bench reads below 1 uV at every corner, because a nominal slice is nearly
 exactly symmetric. Over five fixed-seed mismatch samples the first cut read 16 to 451 uV at

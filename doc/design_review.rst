@@ -204,7 +204,9 @@ the extracted core, with its transistor fingers merged, unless marked schematic.
        an LO buffer supply that does not carry the ripple, changes the architecture and is not
        made yet.
      - ripple bench, rows supply_ripple and supply_ripple_mismatch; five samples at typical on
-       the extracted core, 123 to 311 uV; the row stays open in the pending list
+       the extracted core, 123 to 311 uV; the row stays open in the pending list. Every figure
+       of this row was read with chgtol 1e-12 and is not the circuit's (R24); the converged
+       figures are under R16
    * - R12
      - End-fire S11 at 1 GHz and slow_cold read -8.6 dB (108 + j10 ohm).
      - moderate
@@ -241,3 +243,93 @@ the extracted core, with its transistor fingers merged, unless marked schematic.
      - model bench, project row model_steered_depth (model against transistors, element 2's LO
        90 degrees late at 400 MHz): model 25.4, 27.2 and 24.2 dB against 25.1, 26.0 and 23.4 dB
        at typical, slow_cold and fast_hot, errors 0.31, 1.19 and 0.85 dB (limit 2 dB)
+
+Review of the drawn core and the model
+--------------------------------------
+
+The drawn core, the model and the flow were reviewed after they landed, from a clean-clone CI
+run's netlists, waveforms and report and from runs outside CI at conditions and seeds that CI
+never uses. A reviewer with no part in the plan's changes then read them (R19 to R23), and a
+last set of runs at tighter simulator options showed that the LO benches' options were not
+converged (R24). The results column names the run that gives each figure, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run, and result
+   * - R16
+     - Supply ripple over mismatch at slow_cold and fast_hot, which the row never sampled: 111
+       to 3910 uV on unseen seeds with the benches' options, 15 to 165 uV with ngspice's own.
+     - serious
+     - The row draws five samples at every corner. Half the limit, 100 uV, is the design's
+       target on every sample, reached first by sizing the LO chains for matching with the
+       converged bench and, if that does not reach it, by the LO supply of R19 to R23.
+     - ripple bench with ngspice's own tolerances on the row's samples (design notes, "Supply
+       ripple over mismatch"): typical sample 1 57.7 uV, slow_cold 51.1 to 169.0 uV,
+       fast_hot 11.4 to 69.7 uV; two slow_cold samples over the 100 uV target, none over the
+       limit; typical samples 2 to 5 not run. CI cannot hold those runs, so the row stays open
+       in the pending list, and neither the resizing nor the LO supply has been judged.
+   * - R17
+     - Steering at 135 degrees reads 24.4 dB at typical and 400 MHz, where the model predicts
+       28.4 dB.
+     - moderate
+     - The steer bench takes 135 degrees, and the model's common-mode coupling is corrected
+       until it agrees within 2 dB at 90 and 135 degrees.
+     - not made yet; the steer bench runs 45 and 90 degrees, and model_steered_depth compares
+       90 degrees (0.85 dB at typical in the model's convergence run)
+   * - R18
+     - CI took 45 minutes on 8 cores in one run; on 2 cores it would pass two hours.
+     - serious
+     - Run time is budgeted by running LO. Every LO bench's windows open 50 ns after the LO
+       starts or the tone flips, and the CPU time of each bench at every corner is tabled.
+     - CPU table (doc/runtime.rst): the clean-clone CI run of commit 4807164 took 81 minutes on
+       8 cores and 488 CPU minutes of ngspice, over the 30-minute aim; converged ripple runs
+       would add about 630 CPU minutes
+   * - R19
+     - An LO supply at a fixed 1.06 V leaves 60 mV across its pass device at the ripple
+       bench's trough at slow_cold, where it needs 80 mV.
+     - serious
+     - vlo at most 1.04 V at slow_cold less the reference's spread, and the rejection held at
+       the trough.
+     - LO supply not built (R16)
+   * - R20
+     - No ripple-free reference exists in the slice, and a filter left floating in power-down
+       repeats R13.
+     - serious
+     - A precharged RC filter of VDDD, discharged in power-down, or an npn13G2 bandgap with its
+       own start-up.
+     - LO supply not built (R16)
+   * - R21
+     - 30 dB of rejection leaves no margin at the lower vlo.
+     - serious
+     - At least 40 dB at every corner, the target set from a run with the buffers on an ideal
+       1.04 V source carrying 0.6 mV of ripple.
+     - LO supply not built (R16); the diagnostic run was not made
+   * - R22
+     - The ripple row at every corner needs eighteen runs of about 1 us of 1 GHz LO.
+     - serious
+     - The LO supply's rejection comes from ac runs, the other benches' LO time is cut, and no
+       row, corner or sample is dropped.
+     - CPU table; the eighteen converged ripple runs do not fit CI (pending list)
+   * - R23
+     - Tian's method sees no load with the LO static, so a regulator loop can read 70 degrees
+       there and have almost no margin with the LO running.
+     - serious
+     - Margin with the LO static and a transient in which the LO starts, with bounds on the
+       droop and ringing of vlo.
+     - LO supply not built (R16)
+   * - R24
+     - The LO benches' chgtol of 1e-12 took the charge check off the LO buffers' nodes, and
+       the ripple figure read ten times too high (310.9 against 58.3 uV on CI's worst sample).
+     - serious
+     - Every LO bench takes its options from a convergence run on its worst case, within a
+       stated bound, and the ripple conclusions are rerun.
+     - convergence runs in the design notes ("Truncation tolerance with XSPICE devices"):
+       notch, slice, power, steer, steer500, endfire1g, model and tiastart hold within their
+       bounds with trtol 7 and chgtol at its default; the ripple bench needs ngspice's own
+       tolerances (trtol 1), which CI cannot hold (R22)

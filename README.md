@@ -33,7 +33,7 @@ probes, which need the schematic OTA and network, and the core's own row, core_p
 the loops of the extracted core.
 
 The figures come from the runs of `signoff run` on `signoff/bosun_notch.toml` and
-`signoff/core.toml` that `.ci/run` made on a clean clone of commit 186a9d7, 24 minutes on 8 cores, ending SIGNOFF OPEN and SIGNOFF PASS. Each cell is the worst
+`signoff/core.toml` that `.ci/run` made on a clean clone of commit 4807164, 81 minutes on 8 cores, ending SIGNOFF OPEN and SIGNOFF PASS. Each cell is the worst
 run at that corner, mismatch samples included where the row draws them, and an empty cell is a
 corner that the row does not use. The source column is the netlist label that signoff writes
 for each row: it reads schematic for the rows of the slice configuration, whose LO buffers, bias
@@ -47,18 +47,18 @@ the same values with the source of each row spelled out.
 
 | row | figure | limit | source | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| notch_depth | notch.depth_db | at least 20 dB | schematic | 50.83 | 45.39 | 52.24 |
-| endfire_gain | notch.gain_db | at least 20 dB | schematic | 25.63 | 25.74 | 25.35 |
-| endfire_s11 | notch.s11_db | at most -8 dB | schematic | -18.21 | -20.03 | -13.47 |
-| supply_ripple | ripple.output_uv | at most 200 uV | schematic | 0.3184 | 0.343 | 0.2671 |
-| supply_ripple_mismatch | ripple.output_uv | at most 200 uV | schematic | 310.9 |  |  |
+| notch_depth | notch.depth_db | at least 20 dB | schematic | 49 | 46.35 | 51.54 |
+| endfire_gain | notch.gain_db | at least 20 dB | schematic | 26 | 25.37 | 25.39 |
+| endfire_s11 | notch.s11_db | at most -8 dB | schematic | -15.77 | -20.55 | -13.95 |
+| supply_ripple | ripple.output_uv | at most 200 uV | schematic | 0.3234 | 0.3437 | 0.2748 |
+| supply_ripple_mismatch | ripple.output_uv | at most 200 uV | schematic | 312.2 | 2897 | 976.5 |
 | wakeup_time | wakeup.time_us | at most 2 us | schematic | 1.561 | 1.561 | 1.561 |
 | powerdown_current | powerdown.current_ua | at most 5 uA | schematic |  |  | 2.718 |
-| active_power | power.total_mw | at most 24 mW | schematic | 11.58 |  |  |
+| active_power | power.total_mw | at most 24 mW | schematic | 11.85 |  |  |
 | noise_figure (stretch) | noise.nf_dsb_db | at most 6 dB | schematic | 8.481 | 9.003 | 8.149 |
-| model_gain_error | model.gain_error_db | at most 1 dB | schematic | 0.6127 | 0.046 | 0.2072 |
-| function_typical | slice.function_db | at least 20 dB | schematic | 25.63 |  |  |
-| function_corners | slice.function_db | at least 20 dB | schematic | 25.63 | 25.73 | 25.36 |
+| model_gain_error | model.gain_error_db | at most 1 dB | schematic | 0.2459 | 0.3228 | 0.1712 |
+| function_typical | slice.function_db | at least 20 dB | schematic | 26 |  |  |
+| function_corners | slice.function_db | at least 20 dB | schematic | 26 | 25.37 | 25.4 |
 | ota_stability_dm | stability.dm_margin_deg | at least 45 deg | schematic | 59.54 | 53.88 | 63.08 |
 | ota_stability_cm | stability.cm_margin_deg | at least 45 deg | schematic | 55.25 | 57.67 | 55.67 |
 | tia_startup | tiastart.settle_us | at most 0.8 us | schematic | 0.322 | 0.398 | 0.246 |
@@ -68,19 +68,26 @@ the same values with the source of each row spelled out.
 | sequencer_setup | flow.setup_slack_ns | at least 0 ns | configured | 38.59 |  |  |
 | sequencer_hold | flow.hold_slack_ns | at least 0 ns | configured | 0.1098 |  |  |
 | sequencer_route | flow.route_violations | at most 0 | configured | 0 |  |  |
-| steered_depth | steer.depth_db | at least 20 dB | schematic | 25.08 | 26.01 | 23.39 |
-| steered_s11 | steer.s11_db | at most -8 dB | schematic | -18.72 | -20.26 | -15.18 |
-| steered_depth_500 | steer500.depth_db | at least 20 dB | schematic | 26.97 |  |  |
-| steered_s11_500 | steer500.s11_db | at most -8 dB | schematic | -18.11 |  |  |
-| endfire_s11_1g | endfire1g.s11_db | at most -8 dB | schematic | -19.45 | -20.29 | -13.99 |
-| model_steered_depth | model.steered_error_db | at most 2 dB | schematic | 0.3145 | 1.185 | 0.8492 |
+| steered_depth | steer.depth_db | at least 20 dB | schematic | 24.55 | 26.44 | 23.42 |
+| steered_s11 | steer.s11_db | at most -8 dB | schematic | -17.16 | -19.59 | -15.46 |
+| steered_depth_500 | steer500.depth_db | at least 20 dB | schematic | 26.48 |  |  |
+| steered_s11_500 | steer500.s11_db | at most -8 dB | schematic | -16.95 |  |  |
+| endfire_s11_1g | endfire1g.s11_db | at most -8 dB | schematic | -16.87 | -20.25 | -14.59 |
+| model_steered_depth | model.steered_error_db | at most 2 dB | schematic | 0.8537 | 0.7494 | 0.8193 |
 | core_peaking | coreac.peaking_db | at most 2 dB | extracted | 0.885 | 0.4495 | 1.603 |
 
-Supply ripple over mismatch is open: on the extracted core one of five samples exceeds the
-limit (311 uV). The ripple comes through VDDD on the LO buffers, turned into a differential
-output by mismatch between their chains, and the design notes give the separating runs and
-the attempts. The noise figure is
-an estimate from .noise of a baseband equivalent, since ngspice has no periodic noise analysis.
+Both ripple rows are open. Every LO bench runs tolerances that a convergence run on its worst
+case showed to hold when the time step tightens, except the ripple bench: its figure needs
+ngspice's own tolerances, and its eighteen runs (five samples and the nominal run at each
+corner) then cost more CPU time than CI's two hours on 8 cores can hold beside the other
+benches. The ripple bench in CI keeps the earlier tolerances, whose figures read up to ten times
+too high and do not count. Outside CI, with ngspice's own tolerances, the ripple bench read 57.7 uV on typical sample 1,
+51.1 to 169.0 uV on the five slow_cold samples and 11.4 to 69.7 uV on the five fast_hot ones,
+all under the limit of 200 uV, with two slow_cold samples over the design's target of 100 uV
+(typical samples 2 to 5 and the nominal runs were not made with those tolerances). The design notes give the convergence runs, the
+converged ripple figures and their run times, and `doc/runtime.rst` the CPU table. The noise
+figure is an estimate from .noise of a baseband equivalent, since ngspice has no periodic noise
+analysis.
 The model rows compare the real-number model, fitted by the model bench to block runs of the
 extracted core at each corner, with that bench's own transistor runs. The sequencer's rows
 come from its self-checking Icarus bench, which runs around the model's bias and common-mode
