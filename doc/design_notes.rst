@@ -169,7 +169,9 @@ earlier (see "LO running time"), with the chosen options and the earlier timing:
 The notch bench's depth at fast_hot is that of a nominal slice, whose broadside output is a
 settling residue 112 dB below the end-fire output 50 ns after the flip and 125 dB below it
 150 ns after. A residue 112 dB down moves a depth of 50 dB by under 0.01 dB, so the earlier
-window serves every mismatch sample. The tiastart bench keeps its timing, since its figure is the
+window serves every mismatch sample. The depth's own convergence run is typical sample 1, the
+sample on which the design review saw the largest move; the CI run's lowest depth is slow_cold
+sample 1 (46.4 dB), which was not run with the tighter options. The tiastart bench keeps its timing, since its figure is the
 settling itself. The model bench's duty deck already runs ngspice's own tolerances with a 2 ps
 step, and no tighter run of it was made.
 
