@@ -81,7 +81,7 @@ case showed to hold when the time step tightens, except the ripple bench: its fi
 ngspice's own tolerances, and its eighteen runs (five samples and the nominal run at each
 corner) then cost more CPU time than CI's two hours on 8 cores can hold beside the other
 benches. The ripple bench in CI keeps the earlier tolerances, whose figures read up to ten times
-too high and do not count. Outside CI, with ngspice's own tolerances, the ripple bench read 57.7 uV on typical sample 1,
+too high and do not count. Outside CI, with ngspice's own tolerances and the extracted core, the ripple bench read 57.7 uV on typical sample 1,
 51.1 to 169.0 uV on the five slow_cold samples and 11.4 to 69.7 uV on the five fast_hot ones,
 all under the limit of 200 uV, with two slow_cold samples over the design's target of 100 uV
 (typical samples 2 to 5 and the nominal runs were not made with those tolerances). The design notes give the convergence runs, the
