@@ -73,7 +73,7 @@ clean:
 	rm -rf build
 
 # layout of the core and its blocks, drawn by KLayout scripts with the kit's PCells
-LAYOUT_BLOCKS := mixer ota tia_network
+LAYOUT_BLOCKS := lo_buffer mixer ota tia_network
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout: build/layout/core.gds $(LAYOUT_BLOCKS:%=build/layout/%.gds)
@@ -87,9 +87,10 @@ build/layout/%.gds: layout/%.py
 # the core draws its blocks itself, from their scripts
 build/layout/core.gds: $(LAYOUT_BLOCKS:%=layout/%.py)
 
-# the layout picture of the datasheet, committed with this rule as its generator
-layout-picture: build/layout/core.gds tools/layout_png.py
+# the layout pictures of the datasheet, committed with this rule as their generator
+layout-picture: build/layout/core.gds build/layout/lo_buffer.gds tools/layout_png.py
 	$(KLAYOUT) -rd gds=build/layout/core.gds -rd png=doc/core_layout.png -r tools/layout_png.py
+	$(KLAYOUT) -rd gds=build/layout/lo_buffer.gds -rd png=doc/lo_buffer_layout.png -r tools/layout_png.py
 
 # Magic's extraction of the core with its fingers merged into the schematic's transistors, which
 # the slice benches simulate; finger by finger it runs four to five times slower

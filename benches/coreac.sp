@@ -1,14 +1,17 @@
 bosun-notch coreac bench: core transimpedance and its peaking, LO static
+.include build/xschem/lo_buffer.spice
 .include build/xschem/mixer.spice
 .include build/xschem/ota.spice
 .include build/xschem/tia_network.spice
 .include $ROOT/spice/core.spice
 
 * a differential current into the I pair through 360 ohm a node, the baseband resistance
-* of the two elements at end-fire; bias and VCM from sources, since the core holds neither
+* of the two elements at end-fire; bias and VCM from sources, since the core holds neither.
+* The LO inputs are held low, so every switch is off.
 xcore rf1 rf2 0 0 0 0 0 0 0 0 bf_ip bf_in bf_qp bf_qn out_ip out_in out_qp out_qn
-+ vcm ibias ibias 0n hold vdda 0 core
++ vcm ibias ibias 0n hold vdda vddd 0 core
 vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
 von 0n 0 {vddd}
 vhold hold 0 0
 vcm vcm 0 {vdd/4}

@@ -335,6 +335,46 @@ def handoff(folder, vddd):
     }
 
 
+# the drawn LO path: both elements on one 1 GHz LO, four periods after three to settle
+LO_PHASES = (0, 90, 180, 270)
+LODUTY_HZ = 1e9
+LODUTY_START = 4e-9
+LODUTY_PERIODS = 4
+
+
+def rising_crossings(time, values, level, start, stop):
+    """Interpolated times at which the signal rises through level between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    time, values = time[inside], values[inside]
+    up = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
+    return time[up] + (level - values[up]) * (time[up + 1] - time[up]) / (values[up + 1] - values[up])
+
+
+def loduty(folder, vddd):
+    """Duty of every gate at the level half-way between VCM and VDDD, and the delay of element
+    2's gate behind element 1's of the same phase."""
+    gates = {(element, phase): f"v(xcore.g{element}_{phase})" for element in (1, 2) for phase in LO_PHASES}
+    columns = tone.read_wrdata(os.path.join(folder, "loduty.txt"), ["time", *gates.values(), "v(vcm)", "v(vddd)"])
+    time = columns["time"]
+    period = 1 / LODUTY_HZ
+    stop = LODUTY_START + LODUTY_PERIODS * period
+    level = (float(np.mean(columns["v(vcm)"])) + float(np.mean(columns["v(vddd)"]))) / 2
+    duty = {key: tone.gate_duty(time, columns[name], level, LODUTY_START, period, LODUTY_PERIODS)
+            for key, name in gates.items()}
+    skew = []
+    for phase in LO_PHASES:
+        first = rising_crossings(time, columns[gates[(1, phase)]], level, LODUTY_START, stop)
+        second = rising_crossings(time, columns[gates[(2, phase)]], level, LODUTY_START, stop)
+        if len(first) != LODUTY_PERIODS or len(second) != LODUTY_PERIODS:
+            raise tone.MeasurementError(f"phase {phase}: {len(first)} and {len(second)} rising edges, "
+                                        f"expected {LODUTY_PERIODS}")
+        skew.append(float(np.mean(second - first)))
+    figures = {f"loduty.duty_{element}_{phase}": value for (element, phase), value in duty.items()}
+    figures["loduty.duty_error_pct"] = 100 * max(abs(value - 0.25) for value in duty.values())
+    figures["loduty.skew_ps"] = 1e12 * max(skew, key=abs)
+    return figures
+
+
 BENCHES = {"steer": lambda folder, vddd: named("steer", steer(folder, 400e6, (45, 90))),
            "steer500": lambda folder, vddd: named("steer500", steer(folder, 500e6, (45, 90))),
            "endfire1g": lambda folder, vddd: named("endfire1g", steer(folder, 1e9, (0,))),
@@ -342,7 +382,7 @@ BENCHES = {"steer": lambda folder, vddd: named("steer", steer(folder, 400e6, (45
            "endfire_lo": lambda folder, vddd: named("endfire_lo", steer(folder, swept_lo_hz(), (0,))),
            "noise": noise,
            "handoff": handoff, "notch": notch, "slice": slice_function, "ripple": ripple, "power": power,
-           "wakeup": wakeup, "tiastart": tiastart}
+           "wakeup": wakeup, "tiastart": tiastart, "loduty": loduty}
 
 
 def main(argv):

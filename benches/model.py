@@ -109,16 +109,6 @@ def fit_admittance(frequency, admittance, low, high):
     return conductance, capacitance
 
 
-def gate_duty(time, gate, level, start, period, periods):
-    """Share of whole LO periods from start for which the gate is above level."""
-    stop = start + periods * period
-    slack = 1e-3 * period
-    if time[0] > start + slack or time[-1] < stop - slack:
-        raise BenchError(f"gate waveform covers {time[0]:g} to {time[-1]:g} s, not {start:g} to {stop:g} s")
-    grid = np.linspace(start, stop, 4000 * periods, endpoint=False)
-    return float(np.mean(np.interp(grid, time, gate) > level))
-
-
 # runs
 
 def write_spiceinit(folder):
@@ -180,7 +170,7 @@ def fit(folder, vddd):
         raise BenchError(f"switch.txt is at {switch_frequency[0]:g} Hz")
     switch_ohms = float((columns[0][0] - columns[1][0]).real)
 
-    gates = [f"v(xdut.g{element}_{phase})" for element in (1, 2) for phase in (0, 90, 180, 270)]
+    gates = [f"v(xdut.xcore.g{element}_{phase})" for element in (1, 2) for phase in (0, 90, 180, 270)]
     duty = []
     for name, lo_hz in DUTY_RUNS.items():
         waves = tone.read_wrdata(folder / f"duty_{name}.txt", ["time", *gates, "v(xdut.vcm)"])
@@ -188,7 +178,7 @@ def fit(folder, vddd):
         start = 1e-9 + 3 * period
         # half-way between the switch's source level and the full gate drive
         level = (float(np.mean(waves["v(xdut.vcm)"])) + vddd) / 2
-        duty.append(float(np.mean([gate_duty(waves["time"], waves[gate], level, start, period, DUTY_PERIODS)
+        duty.append(float(np.mean([tone.gate_duty(waves["time"], waves[gate], level, start, period, DUTY_PERIODS)
                                    for gate in gates])))
 
     return {

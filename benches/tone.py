@@ -112,6 +112,16 @@ def running_mean(time, values, width, step, start=None, stop=None):
     return points, means
 
 
+def gate_duty(time, gate, level, start, period, periods):
+    """Share of whole LO periods from start for which the gate is above level."""
+    stop = start + periods * period
+    slack = 1e-3 * period
+    if time[0] > start + slack or time[-1] < stop - slack:
+        raise MeasurementError(f"gate waveform covers {time[0]:g} to {time[-1]:g} s, not {start:g} to {stop:g} s")
+    grid = np.linspace(start, stop, 4000 * periods, endpoint=False)
+    return float(np.mean(np.interp(grid, time, gate) > level))
+
+
 def db20(ratio):
     if not ratio > 0 or not math.isfinite(ratio):
         raise MeasurementError(f"ratio {ratio} has no decibel value")

@@ -107,8 +107,8 @@ The table gives every row of the specification and the project's own rows at eac
 cell is the worst run at that corner, mismatch samples included where the row draws them, and
 an empty cell is a corner that the row does not use. The notch, end-fire, ripple, wake-up,
 power, start-up and steering rows come from transient and AC runs in ngspice of the slice with
-the core (both mixers, both OTAs and their feedback networks) as extracted from its layout,
-with capacitance only, and the LO buffers, the bias block and the sequencer as schematic; the
+the core (both LO buffers, both mixers, both OTAs and their feedback networks) as extracted
+from its layout, with capacitance only, and the bias block and the sequencer as schematic; the
 sequencer runs as RTL through co-simulation, except in the wake-up and power-down benches,
 which use its gate netlist. The stability rows open the TIA loops of the schematic OTA and
 network with Tian probes, and core_peaking holds the loops of the extracted core. The noise
@@ -280,10 +280,16 @@ is the transistors'.
 Layout
 ------
 
-The core is 942 by 445 um (0.419 mm2). The two mixers are mirrored about the centre line and
+The core is 942 by 511 um (0.482 mm2). The two mixers are mirrored about the centre line and
 the two TIAs sit side by side, with baseband paths of equal length from both mixers to both
-TIAs. The OTA input pairs are common-centroid in two rows with dummies and guard rings, and
-each feedback resistor is one rppd segment with a dummy at each end. The LO buffers, the bias
-block and the sequencer stay schematic. The picture is made by ``make layout-picture``.
+TIAs. Each LO buffer sits over its mixer and is mirrored with it. Its four chains are alike and
+stand on the switches' pitch, so each chain's output drops straight onto its switch's gate, and
+the eight gate wires are equal. Each buffer has a p+ guard ring to VSS around it and around its
+NMOS devices, with n-well taps to VDDD in every well. The LO and RF pins and VDDD are on the top
+edge of the core. The OTA input pairs are common-centroid in two rows with dummies and guard
+rings, and each feedback resistor is one rppd segment with a dummy at each end. The bias block
+and the sequencer stay schematic. The pictures are made by ``make layout-picture``.
 
 .. image:: core_layout.png
+
+.. image:: lo_buffer_layout.png

@@ -550,6 +550,27 @@ PCell module to the temporary folder under a fixed name and deletes it after loa
 KLayout runs at once remove each other's files. Each layout rule now gives its KLayout run a
 temporary folder of its own (TMPDIR under build/tmp).
 
+LO buffers drawn
+----------------
+
+Each LO buffer is drawn over its mixer's gate pins and mirrored with it about the centre line.
+Its four chains are one drawing repeated on the switches' pitch of 14.22 um, each a column from
+its input pin at the top to its output at the bottom, which drops onto its switch's gate through
+6 um of Metal3, so all eight gates see the same wire. Extracted, each gate net carries 25.0 fF,
+where the slice had 11.8 fF inside the core and an estimated 20 fF outside it. The core's loduty
+bench (``signoff sim signoff/core.toml loduty --corner typical``, extracted core) reads every
+gate's duty at 1 GHz within 0.05% of 25%, and element 2's gates within 0.001 ps of element 1's:
+the two paths are mirror images and extract alike.
+
+The power bench at typical then read 11.16 mW (``signoff sim signoff/bosun_notch.toml power
+--corner typical``), against 11.85 mW with schematic buffers beside the extracted core and
+11.66 mW with the whole slice schematic. The buffers draw 2.50 mA from VDDD in place of about
+3.1 mA. The kit's MOS models give a device with pre_layout=0, which the extraction sets, 9 nm
+less gate overlap (of 29 nm) than the schematic's default of 1, so the drawn buffers load
+themselves less. The notch bench at typical on the same core read 25.98 dB of end-fire gain,
+-15.5 dB of S11 and at least 51.5 dB of depth over its five samples, against 26.0, -15.8 and
+49.0 dB in the CI run before the change.
+
 Noise by contribution
 ---------------------
 
@@ -616,6 +637,14 @@ bench and 18.06 dB of tone gain in the slice bench (``signoff sim`` at typical o
 extracted core), both below the limit of 20 dB. The fault
 entry names function_typical, the slice bench's row at typical, which is one run of about 80 s
 where endfire_gain would rerun the notch bench at three corners.
+
+Once the LO buffers were drawn into the core, the same slip in the schematic alone no longer
+reached the slice benches: they simulate the extracted core, which is drawn correctly, and only
+the core's LVS saw the difference. The fault now makes the slip in the buffer's schematic and in
+its layout script alike, as a layout drawn to match a wrong schematic would carry it, and its
+build draws and extracts the core again. The copy's core passes LVS with the slip, and its
+slice bench at typical (``signoff sim signoff/bosun_notch.toml slice --corner typical``, extracted
+core with the drawn LO path) reads 18.40 dB of tone gain, below the limit of 20 dB.
 
 Sequencer flow
 --------------

@@ -5,6 +5,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import lo_buffer
 import mixer
 import ota
 import tia_network
@@ -27,6 +28,13 @@ SUPPLY = 8.0
 PORT = 3.0
 SPACE = 2.0
 PIN = 2.0
+
+# LO band over the mixers, from the mixers' gate pins up
+GATE_RUN = 6.0
+BUS_GAP = 4.0
+VDDD_BUS = 4.0
+PIN_RUN = 4.0
+SUPPLY_RISER = 4.0
 
 # The 270 risers step outward before the bus. Without the step the ip and qp take-offs
 # (and in and qn) fall on the same x, because the four baseband pins are evenly spaced.
@@ -99,10 +107,12 @@ def draw(layout):
         return {name: box.transformed(trans) for name, (layer, box) in child_pins.items()}
 
     # blocks
+    buffer_cell, buffer_pins = lo_buffer.draw(layout)
     mixer_cell, mixer_pins = mixer.draw(layout)
     ota_cell, ota_pins = ota.draw(layout)
     network_cell, network_pins = tia_network.draw(layout)
-    mixer_box, ota_box, network_box = (block.dbbox() for block in (mixer_cell, ota_cell, network_cell))
+    buffer_box, mixer_box, ota_box, network_box = (
+        block.dbbox() for block in (buffer_cell, mixer_cell, ota_cell, network_cell))
 
     # TIAs side by side, tops level
     tia_width = ota_box.width() + NETWORK_GAP + network_box.width()
@@ -127,13 +137,16 @@ def draw(layout):
     bus_top = bus_bottom + len(TRACKS) * (BF + SPACE) - SPACE
     jog_y = bus_top + 4.0
     mixer_bottom = jog_y + 6.0
-    height = mixer_bottom + mixer_box.height()
+    mixer_top = mixer_bottom + mixer_box.height()
+    buffer_bottom = mixer_top + GATE_RUN
+    bus_y = buffer_bottom + buffer_box.height() + BUS_GAP + VDDD_BUS / 2
+    height = bus_y + VDDD_BUS / 2 + PIN_RUN
 
     # mixers mirrored about the centre line
     inner = MIXER_GAP / 2
     elements = [
-        ("1", -1, STRAIGHT, place(mixer_cell, mixer_pins, db.DTrans(db.DTrans.R180, db.DVector(centre - inner, height)))),
-        ("2", 1, SWAPPED, place(mixer_cell, mixer_pins, db.DTrans(db.DTrans.M0, db.DVector(centre + inner, height)))),
+        ("1", -1, STRAIGHT, place(mixer_cell, mixer_pins, db.DTrans(db.DTrans.R180, db.DVector(centre - inner, mixer_top)))),
+        ("2", 1, SWAPPED, place(mixer_cell, mixer_pins, db.DTrans(db.DTrans.M0, db.DVector(centre + inner, mixer_top)))),
     ]
 
     # baseband risers, every one across all four tracks
@@ -220,6 +233,7 @@ def draw(layout):
             ground.append((x, 6.0))
 
     # rf up the centre gap, and mixer grounds outward to the channel
+    rf_strips, vss_risers = [], []
     for element, outward, wiring, block in elements:
         rf = block["rf"]
         edge = rf.left if outward > 0 else rf.right
@@ -228,6 +242,7 @@ def draw(layout):
         rect("Metal3", rf.center().x, rf.bottom, far, rf.top)
         rect("Metal3", strip[0], rf.bottom, strip[1], height)
         pins["rf" + element] = ("Metal3", db.DBox(strip[0], height - PIN, strip[1], height))
+        rf_strips.append(strip)
 
         vss = block["vss"]
         edge = vss.left if outward < 0 else vss.right
@@ -236,9 +251,51 @@ def draw(layout):
         vwire(x, level["vss"][0] - SUPPLY / 2, vss.top, RISER)
         vias(db.DBox(x - RISER / 2, vss.bottom, x + RISER / 2, vss.top))
         ground.append((x, RISER))
+        vss_risers.append((x, vss.top))
 
+    # LO buffers over their mixers, mirrored like them. Every chain's output lands straight
+    # on its gate, so the eight gate runs are alike.
+    out_x = buffer_pins["out0"][1].center().x
+    vddd_risers = []
+    for (element, outward, wiring, block), (riser_x, riser_top) in zip(elements, vss_risers):
+        gate_x = block["g0"].center().x
+        if outward > 0:
+            trans = db.DTrans(db.DVector(gate_x - out_x, buffer_bottom - buffer_box.bottom))
+        else:
+            trans = db.DTrans(db.DTrans.M90, db.DVector(gate_x + out_x, buffer_bottom - buffer_box.bottom))
+        buffer = place(buffer_cell, buffer_pins, trans)
+        outline = buffer_box.transformed(trans)
+        for left, right in rf_strips:
+            if right > outline.left and left < outline.right:
+                raise ValueError(f"rf strip {left:.2f} to {right:.2f} runs under LO buffer {element}")
         for phase in mixer.PHASES:
-            pins[f"g{element}_{phase}"] = ("Metal3", block["g" + phase])
+            gate, output = block["g" + phase], buffer["out" + phase]
+            if abs(gate.center().x - output.center().x) > 1e-3:
+                raise ValueError(f"LO buffer {element} output {phase} is off its gate")
+            rect("Metal3", output.left, gate.top, output.right, output.bottom)
+            entry = buffer["in" + phase]
+            rect("Metal3", entry.left, entry.top, entry.right, height)
+            pins[f"lo{element}_{phase}"] = ("Metal3", db.DBox(entry.left, height - PIN, entry.right, height))
+
+        # ground from the bar out to the mixer's ground riser, which rises to meet it
+        bar = buffer["vss"]
+        edge = bar.right if outward > 0 else bar.left
+        rect("Metal3", edge, bar.bottom, riser_x + outward * RISER / 2, bar.top)
+        vwire(riser_x, riser_top, bar.top, RISER)
+        vias(db.DBox(riser_x - RISER / 2, bar.bottom, riser_x + RISER / 2, bar.top))
+
+        # supply from the bar out past the ground riser, and up to the bus
+        bar = buffer["vddd"]
+        edge = bar.right if outward > 0 else bar.left
+        x = riser_x + outward * (RISER + SPACE + SUPPLY_RISER / 2)
+        rect("Metal3", edge, bar.bottom, x + outward * SUPPLY_RISER / 2, bar.top)
+        vwire(x, bar.bottom, bus_y + VDDD_BUS / 2, SUPPLY_RISER)
+        vias(db.DBox(x - SUPPLY_RISER / 2, bar.bottom, x + SUPPLY_RISER / 2, bar.top))
+        vddd_risers.append(x)
+    rect("Metal4", min(vddd_risers) - SUPPLY_RISER / 2, bus_y - VDDD_BUS / 2,
+         max(vddd_risers) + SUPPLY_RISER / 2, bus_y + VDDD_BUS / 2)
+    vwire(centre, bus_y, height, SUPPLY_RISER)
+    pins["vddd"] = ("Metal4", db.DBox(centre - SUPPLY_RISER / 2, height - PIN, centre + SUPPLY_RISER / 2, height))
 
     # shared nets, ports on the left edge
     for name in SHARED:

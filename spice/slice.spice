@@ -1,4 +1,4 @@
-* slice: core, LO buffers, bias and sequencer
+* slice: core, bias and sequencer
 * the sequencer view (RTL through d_cosim, or its gate netlist) is included by the bench
 
 .subckt slice rf1 rf2 lo1_0 lo1_90 lo1_180 lo1_270 lo2_0 lo2_90 lo2_180 lo2_270
@@ -12,14 +12,11 @@ xseq pd clk ota_en bias_en ota_on hold ready vddd vss sequencer
 .subckt slice_analog rf1 rf2 lo1_0 lo1_90 lo1_180 lo1_270 lo2_0 lo2_90 lo2_180 lo2_270
 + out_ip out_in out_qp out_qn bf_ip bf_in bf_qp bf_qn bias_en ota_on hold vdda vddd vss
 
-xlo1 lo1_0 lo1_90 lo1_180 lo1_270 g1_0 g1_90 g1_180 g1_270 vddd vss lo_buffer
-xlo2 lo2_0 lo2_90 lo2_180 lo2_270 g2_0 g2_90 g2_180 g2_270 vddd vss lo_buffer
-
 xbias bias_en ibias_i ibias_q vcm vdda vss bias
 
-xcore rf1 rf2 g1_0 g1_90 g1_180 g1_270 g2_0 g2_90 g2_180 g2_270
+xcore rf1 rf2 lo1_0 lo1_90 lo1_180 lo1_270 lo2_0 lo2_90 lo2_180 lo2_270
 + bf_ip bf_in bf_qp bf_qn out_ip out_in out_qp out_qn
-+ vcm ibias_i ibias_q ota_on hold vdda vss core
++ vcm ibias_i ibias_q ota_on hold vdda vddd vss core
 
-xwires g1_0 g1_90 g1_180 g1_270 g2_0 g2_90 g2_180 g2_270 ibias_i ibias_q vcm vss slice_wires
+xwires ibias_i ibias_q vcm vss slice_wires
 .ends slice_analog

@@ -345,3 +345,56 @@ def test_noise_garbled_or_missing_fails(tmp_path):
     noise_parts_file(tmp_path / "noise_parts.txt", {"onoise_rsrc1_ip": 1e-9}, extra="onoise_rsw1_ip = nan-ish\n")
     with pytest.raises(tone.MeasurementError):
         figures.noise(str(tmp_path), VDDD)
+
+
+def gate_wave(time, duty, delay, phase, level_low=0.3, level_high=VDDD, edge=30e-12):
+    period = 1 / figures.LODUTY_HZ
+    start = phase / 360 * period + delay
+    position = np.mod(time - start, period)
+    rise = np.clip(position / edge, 0, 1)
+    fall = np.clip((duty * period + edge - position) / edge, 0, 1)
+    return level_low + (level_high - level_low) * np.minimum(rise, fall)
+
+
+def loduty_file(path, duties, delays):
+    time = np.linspace(0, 8e-9, 80001)
+    columns = {"time": time}
+    for element in (1, 2):
+        for phase in figures.LO_PHASES:
+            key = (element, phase)
+            columns[f"v(xcore.g{element}_{phase})"] = gate_wave(time, duties.get(key, 0.25), delays.get(key, 0.0), phase)
+    columns["v(vcm)"] = np.full_like(time, 0.3)
+    columns["v(vddd)"] = np.full_like(time, VDDD)
+    write(path, columns)
+
+
+def test_loduty_known_duty_and_skew(tmp_path):
+    loduty_file(tmp_path / "loduty.txt", {(2, 90): 0.27}, {(2, 180): 4e-12})
+    result = figures.loduty(str(tmp_path), VDDD)
+    assert result["loduty.duty_2_90"] == pytest.approx(0.27, abs=1e-3)
+    assert result["loduty.duty_1_0"] == pytest.approx(0.25, abs=1e-3)
+    assert result["loduty.duty_error_pct"] == pytest.approx(2.0, abs=0.1)
+    assert result["loduty.skew_ps"] == pytest.approx(4.0, abs=0.2)
+
+
+@pytest.mark.parametrize("first, second", [(0.22, 0.265), (0.265, 0.22)])
+def test_loduty_takes_the_worst_gate(tmp_path, first, second):
+    loduty_file(tmp_path / "loduty.txt", {(1, 0): first, (2, 270): second}, {})
+    assert figures.loduty(str(tmp_path), VDDD)["loduty.duty_error_pct"] == pytest.approx(3.0, abs=0.1)
+
+
+@pytest.mark.parametrize("late, early", [(3e-12, -6e-12), (6e-12, -3e-12)])
+def test_loduty_skew_keeps_its_sign(tmp_path, late, early):
+    loduty_file(tmp_path / "loduty.txt", {}, {(2, 0): late, (2, 90): early})
+    expected = 1e12 * max(late, early, key=abs)
+    assert figures.loduty(str(tmp_path), VDDD)["loduty.skew_ps"] == pytest.approx(expected, abs=0.2)
+
+
+def test_loduty_missing_gate_fails(tmp_path):
+    loduty_file(tmp_path / "loduty.txt", {}, {})
+    text = (tmp_path / "loduty.txt").read_text().replace("v(xcore.g2_180)", "v(xcore.g2_18)")
+    (tmp_path / "loduty.txt").write_text(text)
+    with pytest.raises(tone.MeasurementError):
+        figures.loduty(str(tmp_path), VDDD)
+    with pytest.raises(tone.MeasurementError):
+        figures.loduty(str(tmp_path / "absent"), VDDD)

@@ -62,31 +62,6 @@ def test_fit_admittance_known_values():
     assert capacitance == pytest.approx(4.9e-12, rel=1e-9)
 
 
-def trapezoid(duty, period=2e-9, edge=50e-12, periods=8):
-    time = np.linspace(0, periods * period, periods * 2000 + 1)
-    phase = np.mod(time, period)
-    high = duty * period
-    wave = np.clip(np.minimum(phase / edge + 0.5, (high - phase) / edge + 0.5), 0, 1)
-    return time, 1.2 * wave
-
-
-@pytest.mark.parametrize("duty", [0.23, 0.27])
-def test_gate_duty_known_share(duty):
-    time, gate = trapezoid(duty)
-    assert model.gate_duty(time, gate, 0.6, 2e-9, 2e-9, 4) == pytest.approx(duty, abs=2e-3)
-
-
-def test_gate_duty_above_the_swing_is_zero():
-    time, gate = trapezoid(0.25)
-    assert model.gate_duty(time, gate, 1.3, 2e-9, 2e-9, 4) == 0
-
-
-def test_gate_duty_needs_the_whole_window():
-    time, gate = trapezoid(0.25, periods=4)
-    with pytest.raises(model.BenchError):
-        model.gate_duty(time, gate, 0.6, 2e-9, 2e-9, 4)
-
-
 def test_read_ac_known_file(tmp_path):
     path = tmp_path / "ac.txt"
     rows = [[1e6 * k, 1.0 * k, -2.0 * k, 3.0, 0.5] for k in range(1, 5)]

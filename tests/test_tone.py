@@ -101,3 +101,28 @@ def test_decibels():
     with pytest.raises(tone.MeasurementError):
         tone.db20(0)
     assert abs(tone.dbm_to_available_peak(-40) - math.sqrt(2 * 50 * 1e-7)) < 1e-12
+
+
+def trapezoid(duty, period=2e-9, edge=50e-12, periods=8):
+    time = np.linspace(0, periods * period, periods * 2000 + 1)
+    phase = np.mod(time, period)
+    high = duty * period
+    wave = np.clip(np.minimum(phase / edge + 0.5, (high - phase) / edge + 0.5), 0, 1)
+    return time, 1.2 * wave
+
+
+@pytest.mark.parametrize("duty", [0.23, 0.27])
+def test_gate_duty_known_share(duty):
+    time, gate = trapezoid(duty)
+    assert tone.gate_duty(time, gate, 0.6, 2e-9, 2e-9, 4) == pytest.approx(duty, abs=2e-3)
+
+
+def test_gate_duty_above_the_swing_is_zero():
+    time, gate = trapezoid(0.25)
+    assert tone.gate_duty(time, gate, 1.3, 2e-9, 2e-9, 4) == 0
+
+
+def test_gate_duty_needs_the_whole_window():
+    time, gate = trapezoid(0.25, periods=4)
+    with pytest.raises(tone.MeasurementError):
+        tone.gate_duty(time, gate, 0.6, 2e-9, 2e-9, 4)

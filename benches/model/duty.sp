@@ -23,7 +23,7 @@ foreach frequency 400e6 1e9
   let stop = 1n + 7*period
   let start = 1n + 3*period
   tran 2p $&stop $&start 2p
-  wrdata duty_{$frequency}.txt v(xdut.g1_0) v(xdut.g1_90) v(xdut.g1_180) v(xdut.g1_270) v(xdut.g2_0) v(xdut.g2_90) v(xdut.g2_180) v(xdut.g2_270) v(xdut.vcm)
+  wrdata duty_{$frequency}.txt v(xdut.xcore.g1_0) v(xdut.xcore.g1_90) v(xdut.xcore.g1_180) v(xdut.xcore.g1_270) v(xdut.xcore.g2_0) v(xdut.xcore.g2_90) v(xdut.xcore.g2_180) v(xdut.xcore.g2_270) v(xdut.vcm)
   * run time for the CPU table
   rusage all
 end

@@ -24,13 +24,14 @@ tiling rules.
 
 ## Results
 
-The core (both mixers, both OTAs and their feedback networks) is drawn by the scripts in
-`layout/` and takes 942 by 445 um (0.419 mm2). The slice benches simulate it as extracted by
-Magic, with capacitance only and with the fingers of each transistor merged back into the
-schematic's devices. The LO buffers, the bias block and the sequencer stay schematic, with
-estimated wire loads between them and the core. The stability rows open the TIA loops with Tian
-probes, which need the schematic OTA and network, and the core's own row, core_peaking, holds
-the loops of the extracted core.
+The core (both LO buffers, both mixers, both OTAs and their feedback networks) is drawn by the
+scripts in `layout/` and takes 942 by 511 um (0.482 mm2). The slice benches simulate it as
+extracted by Magic, with capacitance only and with the fingers of each transistor merged back
+into the schematic's devices, so every path from the LO pins to the outputs is extracted. The
+bias block and the sequencer stay schematic, with estimated wire loads between the bias block
+and the core. The stability rows open the TIA loops with Tian probes, which need the schematic
+OTA and network. The core's own rows hold the loops of the extracted core (core_peaking) and the
+LO duty at the eight switch gates of the drawn LO path (lo_gate_duty).
 
 The figures come from the runs of `signoff run` on `signoff/bosun_notch.toml` and
 `signoff/core.toml` that `.ci/run` made on a clean clone of commit 4807164, 81 minutes on 8 cores, ending SIGNOFF OPEN and SIGNOFF PASS. Each cell is the worst
@@ -92,7 +93,8 @@ The model rows compare the real-number model, fitted by the model bench to block
 extracted core at each corner, with that bench's own transistor runs. The sequencer's rows
 come from its self-checking Icarus bench, which runs around the model's bias and common-mode
 settling, and from the kit's OpenROAD flow. Every open item is listed in `signoff/pending`. The crossings of the corners are in
-`doc/crossed_corners.rst`, and the core's layout is pictured in `doc/core_layout.png`.
+`doc/crossed_corners.rst`, and the layout is pictured in `doc/core_layout.png` (the core) and
+`doc/lo_buffer_layout.png` (one LO buffer).
 
 ## Sign-off
 
@@ -152,7 +154,7 @@ CI runs `.ci/run`, which calls the same two targets.
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells with their symbols: mixer, lo_buffer, ota, tia_network, bias |
-| `layout/` | KLayout scripts of the drawn blocks (mixer, ota, tia_network) and of the core that places and wires them |
+| `layout/` | KLayout scripts of the drawn blocks (lo_buffer, mixer, ota, tia_network) and of the core that places and wires them |
 | `spice/` | core, slice, the core's schematic for comparison with its layout, the sequencer's co-simulation view and the estimated wire loads outside the core |
 | `rtl/`, `tb/`, `synth/` | sequencer RTL, its self-checking Icarus bench, the model's testbench, and the sequencer's synthesis onto the kit's cells |
 | `model/` | real-number SystemVerilog model: complex arithmetic and block equations, one slice's control and settling, joined slices |
@@ -162,4 +164,4 @@ CI runs `.ci/run`, which calls the same two targets.
 | `sweeps/` | configurations of runs too long for CI: the joined-slice hand-off, the crossed corners and the datasheet's LO sweep |
 | `tools/` | merging of the extracted core's fingers, the results and run-time tables, the layout picture and the datasheet's plots |
 | `tests/` | measurement and tool tests (pytest), their cases, and planted faults |
-| `doc/` | datasheet with its curves, design review, design notes, crossed corners, bench run times and the core's layout picture |
+| `doc/` | datasheet with its curves, design review, design notes, crossed corners, bench run times and the layout pictures of the core and the LO buffer |
