@@ -20,6 +20,8 @@ OUTPUTS = ["v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)"]
 # window opens 50 ns after the LO starts or the tone flips; the decks stop at the last window's end
 NOTCH_WINDOWS = ((2.05e-6, 2.15e-6), (2.2e-6, 2.3e-6))
 STEER_WINDOWS = ((1.05e-6, 1.15e-6), (1.2e-6, 1.3e-6))
+# element 2's LO lags of the steer and steer500 decks (review R17: 135 is the shallowest tried)
+STEER_LAGS = (45, 90, 135)
 SLICE_WINDOW = (2.05e-6, 2.25e-6)
 RIPPLE_WINDOW = (2.05e-6, 3.05e-6)
 POWER_WINDOW = (2.05e-6, 2.1e-6)
@@ -335,8 +337,8 @@ def handoff(folder, vddd):
     }
 
 
-BENCHES = {"steer": lambda folder, vddd: named("steer", steer(folder, 400e6, (45, 90))),
-           "steer500": lambda folder, vddd: named("steer500", steer(folder, 500e6, (45, 90))),
+BENCHES = {"steer": lambda folder, vddd: named("steer", steer(folder, 400e6, STEER_LAGS)),
+           "steer500": lambda folder, vddd: named("steer500", steer(folder, 500e6, STEER_LAGS)),
            "endfire1g": lambda folder, vddd: named("endfire1g", steer(folder, 1e9, (0,))),
            "endfire400": lambda folder, vddd: named("endfire400", steer(folder, 400e6, (0,))),
            "endfire_lo": lambda folder, vddd: named("endfire_lo", steer(folder, swept_lo_hz(), (0,))),

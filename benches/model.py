@@ -1,5 +1,6 @@
 """Model bench: block runs at the corner fit the slice model, which is then compared with the
-transistors on the end-fire gain at 500 MHz and on the notch steered by 90 degrees at 400 MHz.
+transistors on the end-fire gain at 500 MHz and on the notch steered by 90 and 135 degrees at
+400 MHz.
 
 Run by signoff as a command bench, in the project root, with SIGNOFF_DIR, SIGNOFF_HEADER,
 SIGNOFF_NETLIST and SIGNOFF_VDDD set; everything is written in SIGNOFF_DIR.
@@ -32,6 +33,10 @@ PAIR_CM_BAND_HZ = (3e8, 1.2e9)
 SWITCH_HZ = 1e6
 DUTY_RUNS = {"400e6": 400e6, "1e9": 1e9}
 DUTY_PERIODS = 4
+
+# the steered notch against the transistors: element 2's LO late by each lag at 400 MHz
+STEER_LO_HZ = 400e6
+STEER_LAGS = (90, 135)
 
 BOTH_ENABLED_MESSAGE = "slices of a joined group have OTA_EN high"
 
@@ -212,8 +217,11 @@ def fit(folder, vddd):
 def build_model(folder):
     build = folder / "model_build"
     shutil.rmtree(build, ignore_errors=True)
-    command = ["verilator", "--binary", "--timing", "--build-jobs", "4", "-Wall", "-Wno-DECLFILENAME", "-Wno-UNUSEDSIGNAL",
-               "--top-module", "model_tb", "-Mdir", str(build), *[str(ROOT / name) for name in MODEL_SOURCES]]
+    # the model's loops over the harmonics run as loops: unrolled, its solve takes Verilator
+    # longer than ten minutes to compile
+    command = ["verilator", "--binary", "--timing", "--build-jobs", "4", "--unroll-count", "4", "-Wall",
+               "-Wno-DECLFILENAME", "-Wno-UNUSEDSIGNAL", "--top-module", "model_tb", "-Mdir", str(build),
+               *[str(ROOT / name) for name in MODEL_SOURCES]]
     with open(folder / "model_build.log", "w") as log:
         result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0 or not (build / "Vmodel_tb").is_file():
@@ -239,11 +247,26 @@ def model_figures(text):
     return values
 
 
-def reference(folder, deck, lo_hz, lag):
-    simulate(folder, deck, [f"steer_{lag}.txt"])
+def reference(folder, deck, lo_hz, lags):
+    """Transistor figures of each lag from one run of a deck of the steering runs."""
+    simulate(folder, deck, [f"steer_{lag}.txt" for lag in lags])
     quiet = io.StringIO()
     with contextlib.redirect_stdout(quiet):
-        return figures.steer(str(folder), lo_hz, [lag])
+        return {lag: figures.steer(str(folder), lo_hz, [lag]) for lag in lags}
+
+
+def steered_errors(model, references):
+    """Absolute difference of the model's steered depth from the transistors' at each lag, and
+    the largest of them."""
+    errors = {}
+    for lag, figures_at_lag in references.items():
+        name = f"steer_{lag}_depth_db"
+        if name not in model:
+            raise BenchError(f"the model printed no {name}, see model.log")
+        errors[lag] = abs(model[name] - figures_at_lag["depth_db"])
+    if not errors:
+        raise BenchError("no steered reference")
+    return errors, max(errors.values())
 
 
 def main():
@@ -266,7 +289,8 @@ def main():
     if code != 0:
         raise BenchError("the model stopped, see model.log")
     model = model_figures(text)
-    for name in ("gain_db", "s11_db", "steer_90_depth_db", "joined_endfire_gain_db", "handoff_change_db"):
+    steered_names = [f"steer_{lag}_{figure}_db" for lag in STEER_LAGS for figure in ("depth", "s11")]
+    for name in ("gain_db", "s11_db", *steered_names, "joined_endfire_gain_db", "handoff_change_db"):
         if name not in model:
             raise BenchError(f"the model printed no {name}, see model.log")
 
@@ -275,8 +299,9 @@ def main():
     if code == 0 or BOTH_ENABLED_MESSAGE not in text:
         raise BenchError("the model went on with two slices enabled, see model_both_enabled.log")
 
-    endfire = reference(folder, "endfire", 500e6, 0)
-    steered = reference(folder, "steer90", 400e6, 90)
+    endfire = reference(folder, "endfire", 500e6, (0,))[0]
+    steered = reference(folder, "steer400", STEER_LO_HZ, STEER_LAGS)
+    errors, steered_error = steered_errors(model, steered)
 
     for name, value in params.items():
         print(f"fit_{name} = {value:.6g}")
@@ -284,12 +309,16 @@ def main():
     print(f"reference_gain_db = {endfire['gain_db']:.4f}")
     print(f"model_s11_db = {model['s11_db']:.4f}")
     print(f"reference_s11_db = {endfire['s11_db']:.4f}")
-    print(f"model_steered_depth_db = {model['steer_90_depth_db']:.4f}")
-    print(f"reference_steered_depth_db = {steered['depth_db']:.4f}")
+    for lag in STEER_LAGS:
+        print(f"model_steered_depth_{lag}_db = {model[f'steer_{lag}_depth_db']:.4f}")
+        print(f"reference_steered_depth_{lag}_db = {steered[lag]['depth_db']:.4f}")
+        print(f"model_steered_s11_{lag}_db = {model[f'steer_{lag}_s11_db']:.4f}")
+        print(f"reference_steered_s11_{lag}_db = {steered[lag]['s11_db']:.4f}")
+        print(f"steered_error_{lag}_db = {errors[lag]:.4f}")
     print(f"joined_endfire_gain_db = {model['joined_endfire_gain_db']:.4f}")
     print(f"handoff_change_db = {model['handoff_change_db']:.4f}")
     print(f"gain_error_db = {abs(model['gain_db'] - endfire['gain_db']):.4f}")
-    print(f"steered_error_db = {abs(model['steer_90_depth_db'] - steered['depth_db']):.4f}")
+    print(f"steered_error_db = {steered_error:.4f}")
 
 
 if __name__ == "__main__":

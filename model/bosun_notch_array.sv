@@ -59,83 +59,106 @@ module bosun_notch_array
 
   assign serving = server >= 0;
 
-  // Each element k, of swap sign s and LO lag psi, with R = Rs + Rsw and duty d, couples to
-  // the pair's baseband B (I - jQ, differential) and to the pairs' common mode:
-  //   R I_k + sum_m M_km I_m + a s e^(-j psi_k) B = 4d Vs_k                  port current
-  //   Y_bf B = sum_k s e^(j psi_k) (d / 2R) (2g (Vs_k - Vc_k / 4d) - B)        BF pair
-  // with g = sin(pi d)/(pi d), a = 2 sin(pi d)/pi, and Vc_k = sum_m M_km I_m the pairs'
-  // common mode as the port sees it: half of each port's current into each pair through the
-  // windows' mean, and its image through their second harmonic, c = 2 sin(2 pi d)/pi,
-  //   M_km = 8 d_k d_m Zcm + (c_k c_m / 2) conj(Zcm) e^(j2(psi_m - psi_k)).
-  always_comb begin
-    complex_t matrix[MAX_ELEMENTS+1][MAX_ELEMENTS+1];
-    complex_t rhs[MAX_ELEMENTS+1];
-    complex_t solution[MAX_ELEMENTS+1];
-    complex_t coupling[MAX_ELEMENTS][MAX_ELEMENTS];
-    complex_t pair_cm, bf_pair, rotation;
-    real      baseband_hz, lag[MAX_ELEMENTS], duty[MAX_ELEMENTS], ohms[MAX_ELEMENTS];
-    real      sign[MAX_ELEMENTS];
-    real      cm_k, cm_m, fundamental, sinc;
-    int       size, owner;
-
-    baseband_hz = rf_hz - lo_hz;
-    size = ELEMENTS + 1;
+  // The mixers as periodically switched conductances, solved over the LO's harmonics. Element k
+  // (source Vs_k behind Rs, switch resistance Rsw, R_k = Rs + Rsw) joins BF node q through the
+  // switch of LO phase n for a share d_k of each LO period, from (n/4 + psi_k / 360) of it, with
+  // psi_k its LO lag in degrees; element 2 of each slice enters with I+ and I- (Q+ and Q-)
+  // swapped. Each window w_kn carries its harmonics W_kn(p), and the current through it into q is
+  //   w_kn(t) (Vs_k(t) - v_q(t)) / R_k,
+  // so every node voltage holds tones at rf + m lo, and so does every switch current. Each BF
+  // pair takes the sum of its currents into its common-mode admittance (pair_cm, the whole
+  // group's) and half their difference into its differential one (the TIA's, from the serving
+  // slice, with every slice's node load), each at the tone's own frequency. This keeps, with
+  // offset LOs, both paths that couple the elements: the pairs' common mode at rf and at the
+  // images rf -+ 2 lo, and the pairs' difference at rf + lo and 3 lo - rf, where each node's
+  // capacitance is a few ohms and the two elements' currents no longer cancel. The node
+  // equations at every harmonic,
+  //   Y_q(rf + m lo) v(m) + sum_kn sum_m' W_kn(m - m') v_q(m') / R_k = sum_kn W_kn(m) Vs_k / R_k,
+  // are solved at once; the output is the TIA's gain times the pair's difference at rf - lo,
+  // and port k's current is its switch currents' sum at rf. The solve runs when its inputs
+  // change: as always_comb, Verilator ran it on every clock edge.
+  always @(server, lo_hz, rf_hz, lo_lag_deg, source, params) begin
+    complex_t matrix[UNKNOWNS][UNKNOWNS];
+    complex_t rhs[UNKNOWNS];
+    complex_t voltage[UNKNOWNS];
+    complex_t common, differential, own, mutual, window, current, gain, in_phase, quadrature;
+    real      duty[MAX_ELEMENTS], ohms[MAX_ELEMENTS], start, hz, amplitude;
+    int       node, row, column, swapped;
 
     for (int k = 0; k < ELEMENTS; k++) begin
-      owner = k / ELEMENTS_PER_SLICE;
-      sign[k] = (k % 2 == 0) ? 1.0 : -1.0;
-      lag[k]  = lo_lag_deg[k] * PI / 180.0;
-      duty[k] = duty_at(params[owner], lo_hz);
-      ohms[k] = SOURCE_OHMS + params[owner].switch_ohms;
+      duty[k] = duty_at(params[k / ELEMENTS_PER_SLICE], lo_hz);
+      ohms[k] = SOURCE_OHMS + params[k / ELEMENTS_PER_SLICE].switch_ohms;
     end
 
-    // An idle slice loads the pair with its nodes only. Its feedback network ends at its own
-    // outputs, which carry no more than their load capacitance, so it is left out.
-    pair_cm = cplx(0.0, 0.0);
-    bf_pair = cplx(0.0, 0.0);
-    for (int index = 0; index < SLICES; index++) begin
-      pair_cm = add(pair_cm, pair_cm_admittance(params[index], rf_hz));
-      bf_pair = add(bf_pair, tia_admittance(params[index], baseband_hz, index == server));
+    for (row = 0; row < UNKNOWNS; row++) begin
+      rhs[row] = cplx(0.0, 0.0);
+      for (column = 0; column < UNKNOWNS; column++) matrix[row][column] = cplx(0.0, 0.0);
     end
-    pair_cm = div(cplx(1.0, 0.0), pair_cm);
 
+    // the pairs' loads at each harmonic; an idle slice loads them with its nodes only, since its
+    // feedback network ends at its own outputs, which carry no more than their load capacitance
+    for (int m = 0; m < HARMONICS; m++) begin
+      hz = rf_hz + (m - HARMONIC_SIDE) * lo_hz;
+      common = cplx(0.0, 0.0);
+      differential = cplx(0.0, 0.0);
+      for (int index = 0; index < SLICES; index++) begin
+        common = add(common, pair_cm_admittance(params[index], hz));
+        differential = add(differential, tia_admittance(params[index], hz, index == server));
+      end
+      // node currents i_a = (Ycm / 4 + Ydiff) v_a + (Ycm / 4 - Ydiff) v_b
+      own = add(scale(common, 0.25), differential);
+      mutual = sub(scale(common, 0.25), differential);
+      for (int pair = 0; pair < 2; pair++) begin
+        row = (2 * pair) * HARMONICS + m;
+        column = (2 * pair + 1) * HARMONICS + m;
+        matrix[row][row] = add(matrix[row][row], own);
+        matrix[row][column] = add(matrix[row][column], mutual);
+        matrix[column][row] = add(matrix[column][row], mutual);
+        matrix[column][column] = add(matrix[column][column], own);
+      end
+    end
+
+    // the switches
     for (int k = 0; k < ELEMENTS; k++)
-      for (int m = 0; m < ELEMENTS; m++) begin
-        cm_k = 2.0 * $sin(2.0 * PI * duty[k]) / PI;
-        cm_m = 2.0 * $sin(2.0 * PI * duty[m]) / PI;
-        coupling[k][m] = add(scale(pair_cm, 8.0 * duty[k] * duty[m]),
-                             mul(scale(conj(pair_cm), cm_k * cm_m / 2.0), expj(2.0 * (lag[m] - lag[k]))));
+      for (int phase = 0; phase < 4; phase++) begin
+        swapped = (k % 2 == 1) ? 1 : 0;
+        node = 2 * (phase % 2) + ((phase / 2) ^ swapped);
+        start = phase / 4.0 + lo_lag_deg[k] / 360.0;
+        for (int m = 0; m < HARMONICS; m++) begin
+          row = node * HARMONICS + m;
+          window = window_harmonic(duty[k], start, m - HARMONIC_SIDE);
+          rhs[row] = add(rhs[row], scale(mul(window, source[k]), 1.0 / ohms[k]));
+          for (int m2 = 0; m2 < HARMONICS; m2++) begin
+            column = node * HARMONICS + m2;
+            matrix[row][column] = add(matrix[row][column], scale(window_harmonic(duty[k], start, m - m2), 1.0 / ohms[k]));
+          end
+        end
       end
 
-    for (int row = 0; row <= MAX_ELEMENTS; row++) begin
-      rhs[row] = cplx(0.0, 0.0);
-      for (int column = 0; column <= MAX_ELEMENTS; column++) matrix[row][column] = cplx(0.0, 0.0);
-    end
+    solve_linear(UNKNOWNS, matrix, rhs, voltage);
 
-    // port equations
+    // port currents at rf: each switch's current, window harmonic -m' times the voltage at m'
     for (int k = 0; k < ELEMENTS; k++) begin
-      fundamental = 2.0 * $sin(PI * duty[k]) / PI;
-      for (int m = 0; m < ELEMENTS; m++) matrix[k][m] = coupling[k][m];
-      matrix[k][k] = add(matrix[k][k], cplx(ohms[k], 0.0));
-      matrix[k][ELEMENTS] = scale(expj(-lag[k]), fundamental * sign[k]);
-      rhs[k] = scale(source[k], 4.0 * duty[k]);
+      current = cplx(0.0, 0.0);
+      swapped = (k % 2 == 1) ? 1 : 0;
+      for (int phase = 0; phase < 4; phase++) begin
+        node = 2 * (phase % 2) + ((phase / 2) ^ swapped);
+        start = phase / 4.0 + lo_lag_deg[k] / 360.0;
+        current = add(current, mul(window_harmonic(duty[k], start, 0), source[k]));
+        for (int m2 = 0; m2 < HARMONICS; m2++)
+          current = sub(current, mul(window_harmonic(duty[k], start, HARMONIC_SIDE - m2), voltage[node * HARMONICS + m2]));
+      end
+      port_current[k] = scale(current, 1.0 / ohms[k]);
     end
 
-    // BF pair
-    matrix[ELEMENTS][ELEMENTS] = bf_pair;
-    for (int k = 0; k < ELEMENTS; k++) begin
-      sinc = $sin(PI * duty[k]) / (PI * duty[k]);
-      rotation = scale(expj(lag[k]), sign[k] * duty[k] * sinc / ohms[k]);
-      matrix[ELEMENTS][ELEMENTS] = add(matrix[ELEMENTS][ELEMENTS], cplx(duty[k] / (2.0 * ohms[k]), 0.0));
-      rhs[ELEMENTS] = add(rhs[ELEMENTS], mul(rotation, source[k]));
-      for (int m = 0; m < ELEMENTS; m++)
-        matrix[ELEMENTS][m] = add(matrix[ELEMENTS][m], scale(mul(rotation, coupling[k][m]), 1.0 / (4.0 * duty[k])));
-    end
-
-    solve_linear(size, matrix, rhs, solution);
-
-    for (int k = 0; k < ELEMENTS; k++) port_current[k] = solution[k];
-    out = (server >= 0) ? mul(ota_gain(params[server], baseband_hz), solution[ELEMENTS]) : cplx(0.0, 0.0);
+    // the output at rf - lo, read as the benches read it: the I output's phasor, scaled to the
+    // rms of the I and Q amplitudes
+    in_phase = sub(voltage[0 * HARMONICS + HARMONIC_SIDE - 1], voltage[1 * HARMONICS + HARMONIC_SIDE - 1]);
+    quadrature = sub(voltage[2 * HARMONICS + HARMONIC_SIDE - 1], voltage[3 * HARMONICS + HARMONIC_SIDE - 1]);
+    amplitude = $sqrt((magnitude(in_phase) ** 2 + magnitude(quadrature) ** 2) / 2.0);
+    gain = (server >= 0) ? ota_gain(params[server], rf_hz - lo_hz) : cplx(0.0, 0.0);
+    if (magnitude(in_phase) > 0.0) out = scale(mul(gain, in_phase), amplitude / magnitude(in_phase));
+    else out = cplx(magnitude(gain) * amplitude, 0.0);
   end
 
 endmodule

@@ -8,6 +8,14 @@ package bosun_notch_pkg;
   localparam int MAX_SLICES = 2;
   localparam int MAX_ELEMENTS = ELEMENTS_PER_SLICE * MAX_SLICES;
 
+  // The mixers are solved over the LO's harmonics: each node voltage and switch current is a sum
+  // of tones at rf + m lo for m from -HARMONIC_SIDE to HARMONIC_SIDE. Six on each side reach
+  // 2.8 GHz at a 400 MHz LO; four already read the steered depth within 0.1 dB of twenty.
+  localparam int HARMONIC_SIDE = 6;
+  localparam int HARMONICS = 2 * HARMONIC_SIDE + 1;
+  localparam int BF_NODES = 4;                     // I+, I-, Q+, Q-
+  localparam int UNKNOWNS = BF_NODES * HARMONICS;
+
   typedef struct {
     real re;
     real im;
@@ -27,7 +35,7 @@ package bosun_notch_pkg;
     real feedback_farads;   // CF, each side
     real bf_farads;         // each BF node to ground
     real bf_siemens;
-    real pair_cm_farads;    // common mode of one BF pair, at the RF frequency
+    real pair_cm_farads;    // common mode of one BF pair, above the TIA's band
     real pair_cm_siemens;
   } slice_params_t;
 
@@ -85,6 +93,15 @@ package bosun_notch_pkg;
     return 20.0 * $log10(ratio);
   endfunction
 
+  // harmonic p of a window of the LO period that is open for the share duty from the share
+  // start: duty sinc(p duty) e^(-j pi p duty) e^(-j 2 pi p start)
+  function automatic complex_t window_harmonic(real duty, real start, int p);
+    real sinc;
+    if (p == 0) return cplx(duty, 0.0);
+    sinc = $sin(PI * p * duty) / (PI * p * duty);
+    return scale(expj(-PI * p * duty - 2.0 * PI * p * start), duty * sinc);
+  endfunction
+
   // blocks of the slice
 
   function automatic real duty_at(slice_params_t params, real lo_hz);
@@ -107,7 +124,8 @@ package bosun_notch_pkg;
   endfunction
 
   // Differential admittance at the BF pair. Each side sees its node's load and, when the
-  // TIA is on, the feedback path, whose far end moves by -A times the input.
+  // TIA is on, the feedback path, whose far end moves by -A times the input. Every admittance
+  // here is a real network's: at a negative frequency it is the conjugate of the positive one's.
   function automatic complex_t tia_admittance(slice_params_t params, real hz, bit on);
     complex_t node = bf_admittance(params, hz);
     if (on)
@@ -121,16 +139,17 @@ package bosun_notch_pkg;
 
   // Gaussian elimination with partial pivoting on [matrix | rhs]
   function automatic void solve_linear(input int size,
-                                input complex_t matrix[MAX_ELEMENTS+1][MAX_ELEMENTS+1],
-                                input complex_t rhs[MAX_ELEMENTS+1],
-                                output complex_t x[MAX_ELEMENTS+1]);
-    complex_t a[MAX_ELEMENTS+1][MAX_ELEMENTS+1];
-    complex_t b[MAX_ELEMENTS+1];
+                                input complex_t matrix[UNKNOWNS][UNKNOWNS],
+                                input complex_t rhs[UNKNOWNS],
+                                output complex_t x[UNKNOWNS]);
+    complex_t a[UNKNOWNS][UNKNOWNS];
+    complex_t b[UNKNOWNS];
     a = matrix;
     b = rhs;
     for (int column = 0; column < size; column++) begin
-      int pivot = column;
+      int pivot;
       complex_t swap_value;
+      pivot = column;
       for (int row = column + 1; row < size; row++)
         if (magnitude(a[row][column]) > magnitude(a[pivot][column])) pivot = row;
       for (int k = 0; k < size; k++) begin
@@ -142,13 +161,15 @@ package bosun_notch_pkg;
       b[column] = b[pivot];
       b[pivot] = swap_value;
       for (int row = column + 1; row < size; row++) begin
-        complex_t factor = div(a[row][column], a[column][column]);
+        complex_t factor;
+        factor = div(a[row][column], a[column][column]);
         for (int k = column; k < size; k++) a[row][k] = sub(a[row][k], mul(factor, a[column][k]));
         b[row] = sub(b[row], mul(factor, b[column]));
       end
     end
     for (int row = size - 1; row >= 0; row--) begin
-      complex_t sum = b[row];
+      complex_t sum;
+      sum = b[row];
       for (int k = row + 1; k < size; k++) sum = sub(sum, mul(a[row][k], x[k]));
       x[row] = div(sum, a[row][row]);
     end

@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 // The slice model at one corner: end-fire gain and S11 at 500 MHz, the notch steered by
-// element 2's LO at 400 MHz, the angle sweeps of one slice and of two joined slices, and
-// the hand-off between them. Parameters come from +params=FILE, the angle sweep goes to
+// element 2's LO (45, 90 and 135 degrees late) at 400 MHz, the angle sweeps of one slice and of
+// two joined slices, and the hand-off between them. Parameters come from +params=FILE, the angle sweep goes to
 // +sweep=FILE, and +both_enabled raises OTA_EN on both joined slices, which must stop it.
 module model_tb;
   import bosun_notch_pkg::*;
@@ -161,7 +161,8 @@ module model_tb;
     $display("gain_db = %0.4f", endfire_gain);
     $display("s11_db = %0.4f", s11_db(single_source[0], single_current[0]));
 
-    for (int step = 1; step <= 2; step++) begin
+    // element 2's LO late by 45, 90 and 135 degrees
+    for (int step = 1; step <= 3; step++) begin
       real lag = 45.0 * step;
       single_tone(STEER_LO_HZ, lag, expj((180.0 - lag) * PI / 180.0));
       peak = single_out;

@@ -266,14 +266,28 @@ def test_steer_figures(tmp_path, lo_hz):
     assert result["s11_db"] == pytest.approx(s11_db(40 + 10j), abs=0.05)
 
 
-@pytest.mark.parametrize("first, second", [((10.0, 80 + 5j), (30.0, 45 + 2j)), ((30.0, 45 + 2j), (10.0, 80 + 5j))])
-def test_steer_takes_the_worst_lag(tmp_path, first, second):
+STEER_CASES = {"shallow": (10.0, 80 + 5j), "deep": (30.0, 45 + 2j), "middle": (20.0, 50 + 1j)}
+
+
+@pytest.mark.parametrize("order", [("shallow", "deep", "middle"), ("deep", "middle", "shallow"),
+                                   ("middle", "shallow", "deep")])
+def test_steer_takes_the_worst_lag(tmp_path, order):
     available = tone.dbm_to_available_peak(-40)
-    for lag, (depth, impedance) in zip((45, 90), (first, second)):
+    for lag, case in zip(figures.STEER_LAGS, order):
+        depth, impedance = STEER_CASES[case]
         steer_file(tmp_path / f"steer_{lag}.txt", 400e6, 10 * available, 10 * available / depth, impedance)
-    result = figures.steer(str(tmp_path), 400e6, (45, 90))
+    result = figures.steer(str(tmp_path), 400e6, figures.STEER_LAGS)
     assert result["depth_db"] == pytest.approx(20, abs=0.01)
     assert result["s11_db"] == pytest.approx(s11_db(80 + 5j), abs=0.05)
+
+
+def test_steer_benches_run_three_lags(tmp_path):
+    assert figures.STEER_LAGS == (45, 90, 135)
+    available = tone.dbm_to_available_peak(-40)
+    for lag, depth in zip(figures.STEER_LAGS, (30.0, 20.0, 10.0)):
+        steer_file(tmp_path / f"steer_{lag}.txt", 500e6, 10 * available, 10 * available / depth, 50)
+    result = figures.BENCHES["steer500"](str(tmp_path), 1.2)
+    assert result["steer500.depth_db"] == pytest.approx(20, abs=0.01)
 
 
 def test_steer_depth_sign(tmp_path):
@@ -284,9 +298,10 @@ def test_steer_depth_sign(tmp_path):
 
 def test_steer_missing_lag_fails(tmp_path):
     available = tone.dbm_to_available_peak(-40)
-    steer_file(tmp_path / "steer_45.txt", 400e6, 10 * available, available, 50)
+    for lag in (45, 90):
+        steer_file(tmp_path / f"steer_{lag}.txt", 400e6, 10 * available, available, 50)
     with pytest.raises(tone.MeasurementError):
-        figures.steer(str(tmp_path), 400e6, (45, 90))
+        figures.BENCHES["steer"](str(tmp_path), 1.2)
 
 
 def noise_parts_file(path, densities, extra=""):

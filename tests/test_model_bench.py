@@ -113,6 +113,22 @@ def test_read_ac_missing_and_garbled(tmp_path):
         model.read_ac(path, 1)
 
 
+def test_steered_errors_takes_the_larger():
+    references = {90: {"depth_db": 25.0}, 135: {"depth_db": 24.4}}
+    errors, largest = model.steered_errors({"steer_90_depth_db": 25.5, "steer_135_depth_db": 28.4}, references)
+    assert errors == {90: pytest.approx(0.5), 135: pytest.approx(4.0)}
+    assert largest == pytest.approx(4.0)
+    _, largest = model.steered_errors({"steer_90_depth_db": 22.0, "steer_135_depth_db": 24.9}, references)
+    assert largest == pytest.approx(3.0)
+
+
+def test_steered_errors_needs_every_lag():
+    with pytest.raises(model.BenchError):
+        model.steered_errors({"steer_90_depth_db": 25.0}, {90: {"depth_db": 25.0}, 135: {"depth_db": 24.4}})
+    with pytest.raises(model.BenchError):
+        model.steered_errors({"steer_90_depth_db": 25.0}, {})
+
+
 def test_model_figures_garbled():
     assert model.model_figures("gain_db = 26.5\nnoise\n") == {"gain_db": 26.5}
     with pytest.raises(model.BenchError):
@@ -144,7 +160,9 @@ def test_model_hand_value(binary, tmp_path):
     assert figures["joined_endfire_gain_db"] == pytest.approx(20 * math.log10(3.6 * 1000 / ohms), abs=0.01)
     assert figures["s11_db"] == pytest.approx(20 * math.log10((50 - 27.5) / (50 + 27.5)), abs=0.01)
     assert figures["steer_90_gain_db"] == pytest.approx(figures["gain_db"], abs=0.01)
-    assert figures["steer_90_depth_db"] > 100
+    for lag in (45, 90, 135):
+        assert figures[f"steer_{lag}_gain_db"] == pytest.approx(figures["gain_db"], abs=0.01)
+        assert figures[f"steer_{lag}_depth_db"] > 100
     assert figures["handoff_change_db"] == pytest.approx(0, abs=1e-6)
 
 
@@ -175,3 +193,68 @@ def test_model_rejects_bad_parameters(binary, tmp_path, params):
     code, text = run(binary, tmp_path, params)
     assert code != 0
     assert "gain_db" not in text
+
+
+# the elements' coupling with offset LOs, through each pair's common mode and through its
+# difference at the LO's harmonics
+
+def common_mode_depth(lag_deg, lo_hz=400e6, ohms=77.5, cm_farads=66e-12, steps=400, periods=80, window=40):
+    """Steered depth of one slice with an ideal TIA (the pairs' difference held at zero) and each
+    pair's common mode a capacitor, by explicit time steps of the switched network: each element's
+    open switch passes (Vs - v) / (Rs + Rsw) into its node, and the pair's common mode integrates
+    the sum. Depth is the peak state's output over the null state's, as the benches read it."""
+    rf_hz = lo_hz + 10e6
+    step = 1 / lo_hz / steps
+    time = (np.arange(periods * steps) + 0.5) * step
+    outputs = []
+    for second in (np.exp(1j * math.radians(180 - lag_deg)), np.exp(-1j * math.radians(lag_deg))):
+        sources = [np.cos(2 * math.pi * rf_hz * time), np.real(second * np.exp(2j * math.pi * rf_hz * time))]
+        # each element's open switch (d = 0.25): its pair (I 0, Q 1) and its node's sign there,
+        # element 2 swapped
+        phases = [np.floor(np.mod(time * lo_hz - lag / 360, 1.0) * 4).astype(int) for lag in (0.0, lag_deg)]
+        pairs = [phase % 2 for phase in phases]
+        signs = [np.where(phase < 2, 1.0, -1.0) * (1 - 2 * k) for k, phase in enumerate(phases)]
+        common = [0.0, 0.0]
+        difference = np.zeros((2, len(time)))
+        for index in range(len(time)):
+            total = [0.0, 0.0]
+            for k in range(2):
+                pair = pairs[k][index]
+                current = (sources[k][index] - common[pair]) / ohms
+                total[pair] += current
+                difference[pair, index] += signs[k][index] * current
+            common[0] += total[0] * step / cm_farads
+            common[1] += total[1] * step / cm_farads
+        keep = slice(len(time) - window * steps, len(time))
+        basis = np.exp(-2j * math.pi * (rf_hz - lo_hz) * time[keep])
+        outputs.append(math.hypot(*(abs(np.mean(difference[pair, keep] * basis)) for pair in range(2))))
+    return 20 * math.log10(outputs[0] / outputs[1])
+
+
+def test_model_common_mode_against_time_steps(binary, tmp_path):
+    code, text = run(binary, tmp_path, "coupled_cm.txt", f"+sweep={tmp_path / 'sweep.txt'}")
+    assert code == 0, text
+    figures = model.model_figures(text)
+    for lag in (90, 135):
+        assert figures[f"steer_{lag}_depth_db"] == pytest.approx(common_mode_depth(lag), abs=0.1)
+    # aligned LOs leave the pairs' common mode alone: the end-fire gain is the hand value's and
+    # broadside is still a null
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(1.8 * 1000 / 77.5), abs=0.01)
+    sweep = np.genfromtxt(tmp_path / "sweep.txt", names=True)
+    by_angle = {int(row["angle_deg"]): row for row in sweep}
+    assert by_angle[0]["single_db"] < by_angle[90]["single_db"] - 100
+
+
+def test_model_difference_at_lo_harmonics_couples(binary, tmp_path):
+    # the pairs' common mode a short and a TIA of finite bandwidth: each node's 34 pF carries
+    # the difference at rf + lo and 3 lo - rf, which the elements' currents no longer cancel
+    # with LOs 45 or 135 degrees apart (at 90 degrees it cancels again)
+    code, text = run(binary, tmp_path, "coupled_dm.txt", f"+sweep={tmp_path / 'sweep.txt'}")
+    assert code == 0, text
+    figures = model.model_figures(text)
+    assert 25 < figures["steer_45_depth_db"] < 50
+    assert figures["steer_135_depth_db"] == pytest.approx(figures["steer_45_depth_db"], abs=0.1)
+    assert figures["steer_90_depth_db"] > 100
+    sweep = np.genfromtxt(tmp_path / "sweep.txt", names=True)
+    by_angle = {int(row["angle_deg"]): row for row in sweep}
+    assert by_angle[0]["single_db"] < by_angle[90]["single_db"] - 100
