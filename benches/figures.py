@@ -20,8 +20,8 @@ OUTPUTS = ["v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)"]
 # window opens 50 ns after the LO starts or the tone flips; the decks stop at the last window's end
 NOTCH_WINDOWS = ((2.05e-6, 2.15e-6), (2.2e-6, 2.3e-6))
 STEER_WINDOWS = ((1.05e-6, 1.15e-6), (1.2e-6, 1.3e-6))
-# element 2's LO lags of the steer and steer500 decks (review R17: 135 is the shallowest tried)
-STEER_LAGS = (45, 90, 135)
+# element 2's LO lags of the steer and steer500 decks: 115 is near the shallowest (review R26)
+STEER_LAGS = (45, 90, 115, 135)
 SLICE_WINDOW = (2.05e-6, 2.25e-6)
 RIPPLE_WINDOW = (2.05e-6, 3.05e-6)
 POWER_WINDOW = (2.05e-6, 2.1e-6)
@@ -35,11 +35,11 @@ def iq_amplitude(columns, frequency, start, stop, others):
     return math.sqrt((abs(in_phase) ** 2 + abs(quadrature) ** 2) / 2)
 
 
-def reflection_db(columns, frequency, start, stop, others):
+def reflection_db(columns, frequency, start, stop, others, port=1):
     """Active S11 of a port from its pin voltage and the current into the pin."""
     time = columns["time"]
-    voltage = tone.tone(time, columns["v(rf1)"], frequency, start, stop, others)
-    current = tone.tone(time, columns["i(visense1)"], frequency, start, stop, others)
+    voltage = tone.tone(time, columns[f"v(rf{port})"], frequency, start, stop, others)
+    current = tone.tone(time, columns[f"i(visense{port})"], frequency, start, stop, others)
     if abs(current) == 0:
         raise tone.MeasurementError("no current into the port")
     impedance = voltage / current
@@ -77,8 +77,9 @@ def notch(folder, vddd):
 def steer(folder, lo_hz, lags):
     """Element 2's LO late by each lag: the peak state (element 2's tone 180 - lag ahead of
     element 1's), then the null state (lag behind) after a flip at 1.15 us. Depth is peak
-    over null output, gain is the peak output over the available voltage, and S11 is port
-    1's in the peak state. With no lag the peak state is end-fire and the null broadside."""
+    over null output, gain is the peak output over the available voltage, and S11 is the worse
+    port's in the peak state, since a lag loads the two ports unequally. With no lag the peak
+    state is end-fire and the null broadside."""
     rf_hz = lo_hz + 10e6
     peak_window, null_window = STEER_WINDOWS
     others = [lo_hz]
@@ -86,17 +87,19 @@ def steer(folder, lo_hz, lags):
     runs = {"depth_db": [], "gain_db": [], "s11_db": []}
     for lag in lags:
         columns = tone.read_wrdata(os.path.join(folder, f"steer_{lag}.txt"),
-                                   ["time", *OUTPUTS, "v(rf1)", "i(visense1)"])
+                                   ["time", *OUTPUTS, "v(rf1)", "i(visense1)", "v(rf2)", "i(visense2)"])
         peak_out = iq_amplitude(columns, rf_hz - lo_hz, *peak_window, others)
         null_out = iq_amplitude(columns, rf_hz - lo_hz, *null_window, others)
-        s11_db, impedance = reflection_db(columns, rf_hz, *peak_window, others)
+        ports = [reflection_db(columns, rf_hz, *peak_window, others, port) for port in (1, 2)]
         run = {"depth_db": tone.db20(peak_out / null_out), "gain_db": tone.db20(peak_out / available),
-               "s11_db": s11_db}
+               "s11_db": max(s11_db for s11_db, _ in ports)}
         for name, value in run.items():
             print(f"lag_{lag}_{name} = {value:.4f}")
             runs[name].append(value)
-        print(f"lag_{lag}_zin_re_ohm = {impedance.real:.2f}")
-        print(f"lag_{lag}_zin_im_ohm = {impedance.imag:.2f}")
+        for port, (s11_db, impedance) in zip((1, 2), ports):
+            print(f"lag_{lag}_port{port}_s11_db = {s11_db:.4f}")
+            print(f"lag_{lag}_port{port}_zin_re_ohm = {impedance.real:.2f}")
+            print(f"lag_{lag}_port{port}_zin_im_ohm = {impedance.imag:.2f}")
     return {"depth_db": min(runs["depth_db"]), "gain_db": min(runs["gain_db"]), "s11_db": max(runs["s11_db"])}
 
 
@@ -370,7 +373,9 @@ def loduty(folder, vddd):
         if len(first) != LODUTY_PERIODS or len(second) != LODUTY_PERIODS:
             raise tone.MeasurementError(f"phase {phase}: {len(first)} and {len(second)} rising edges, "
                                         f"expected {LODUTY_PERIODS}")
-        skew.append(float(np.mean(second - first)))
+        # an edge that falls just inside the window on one element and just outside on the other
+        # pairs with the next period's, so each difference is taken within half a period
+        skew.append(float(np.mean(np.mod(second - first + period / 2, period) - period / 2)))
     figures = {f"loduty.duty_{element}_{phase}": value for (element, phase), value in duty.items()}
     figures["loduty.duty_error_pct"] = 100 * max(abs(value - 0.25) for value in duty.values())
     figures["loduty.skew_ps"] = 1e12 * max(skew, key=abs)

@@ -1,7 +1,7 @@
-bosun-notch steer bench: steered notch depth and s11 at 400 MHz LO, element 2 late by 45, 90 and 135 degrees
+bosun-notch steer bench: steered notch depth and s11 at 400 MHz LO, element 2 late by 45, 90, 115 and 135 degrees
 .param lo_freq=400e6
 .control
-set lags = ( 45 90 135 )
+set lags = ( 45 90 115 135 )
 .endc
 .include $ROOT/benches/steer.spice
 .end

@@ -22,14 +22,15 @@ vbias_en bias_en 0 pwl(0 0 20n 0 20.05n {vddd})
 vota_on ota_on 0 pwl(0 0 20n 0 20.05n {vddd})
 vhold hold 0 pwl(0 0 20n 0 20.05n {vddd} 620n {vddd} 620.05n 0)
 
-* element ports: 50 ohm sources behind 1 nF, current sensed at port 1
+* element ports: 50 ohm sources behind 1 nF, current sensed at both
 vrf1 src1 0 dc 0 sin(0 {rf_open} {rf_freq} {rf_start} 0 0)
 rrf1 src1 cpl1 50
 crf1 cpl1 sense1 1n
 visense1 sense1 rf1 0
 brf2 src2 0 v={rf_open}*sin(2*pi*{rf_freq}*(time-{rf_start})-{lag}*pi/180)*u(time-{rf_start})*(2*u(time-{flip_time})-1)
 rrf2 src2 cpl2 50
-crf2 cpl2 rf2 1n
+crf2 cpl2 sense2 1n
+visense2 sense2 rf2 0
 
 .ic v(rf1)={vdd/4} v(rf2)={vdd/4}
 
@@ -42,12 +43,12 @@ crf2 cpl2 rf2 1n
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf1) i(visense1)
+save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf1) i(visense1) v(rf2) i(visense2)
 foreach run_lag $lags
   alterparam lag=$run_lag
   reset
   tran 1n 1.3u 1.04u 1n
-  wrdata steer_{$run_lag}.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf1) i(visense1)
+  wrdata steer_{$run_lag}.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf1) i(visense1) v(rf2) i(visense2)
   * run time for the CPU table
   rusage all
 end

@@ -150,9 +150,10 @@ slice nulls broadside; two joined slices null broadside and plus and minus 30 de
 
 The notch steered by element 2's LO, 90 degrees late, moves to -30 degrees. The curve is the
 model at typical and 400 MHz; the points are the transistors' peak and null in the model
-bench's own transistor run at the same corner and LO (extracted core), whose depth is
-25.1 dB against the model's 25.4 dB. Both come from the model bench's run in
-``build/signoff/datasheet_model``.
+bench's own transistor run at the same corner and LO (extracted core with the drawn LO path),
+whose depth is 24.6 dB against the model's 24.4 dB. Both come from the model bench's run in
+``build/signoff/datasheet_model``, made with the converged tolerances after the LO path was
+drawn and the model was solved over the LO harmonics.
 
 .. image:: steered_notch.png
 
@@ -163,12 +164,11 @@ at 1.56 us.
 
 .. image:: wakeup.png
 
-The end-fire and steering curves were made with the LO benches' earlier tolerances
-(chgtol 1e-12), before the convergence runs of the design notes, and have not been made again.
-At typical and 500 MHz
-those tolerances read the end-fire gain 0.4 dB lower and S11 2.4 dB lower than the converged
-ones in the characteristics table, and the transistors' steered depth at 400 MHz 0.5 dB higher
-(24.55 dB converged).
+The end-fire curves across the LO range and the wake-up curve were made with the LO benches'
+earlier tolerances (chgtol 1e-12), before the convergence runs of the design notes and before
+the LO path was drawn, and have not been made again. At typical and 500 MHz those tolerances
+read the end-fire gain 0.4 dB lower and S11 2.4 dB lower than the converged ones in the
+characteristics table.
 
 The curves are made by ``make datasheet-curves``, which runs the end-fire sweep
 (``sweeps/datasheet.toml``), the wakeup bench and the model bench at typical into
@@ -223,14 +223,16 @@ Model
 -----
 
 The model is in ``model/`` with the sequencer's RTL (``rtl/sequencer.sv``) and runs in
-Verilator with no analog simulator; ``tb/model_tb.sv`` is its testbench. It works in complex
-baseband. Each element is a Thevenin source of sin(pi d)/(pi d) times the port's open-circuit
-amplitude, 0.90 for a duty d of 25%, behind (Rs + Rsw)/d per node, with element 2's sign
-swapped. The TIA's input admittance and transimpedance follow from the OTA's fitted gain and two
-poles with RF, CF and the BF node's capacitance. Each port's current also flows, half of it,
-into each BF pair as common mode, through the pair's common-mode impedance at the RF frequency
-and its image, which couples the elements when their LOs differ. Element k's phase is
-k pi sin(theta) plus its LO delay. ``bosun_notch_array`` joins one or two slices at their BF
+Verilator with no analog simulator; ``tb/model_tb.sv`` is its testbench. Each mixer is a
+switched conductance: each of its four switches joins the port's source, through Rs + Rsw, to
+its BF node for a quarter of the LO period, with element 2's baseband polarity swapped. The
+four BF node voltages are solved at every tone RF + m LO for m from -6 to 6. At each tone's own
+frequency, each BF pair presents its differential admittance, which follows from the OTA's
+fitted gain and two poles with RF, CF and the BF node's admittance, and its common-mode
+admittance. Both paths couple the elements when their LOs differ: the pairs' common mode at the
+RF frequency and the pairs' difference at RF + LO and 3 LO - RF, where the BF capacitance is a
+few ohms. The output is the TIA's at the baseband tone. Element k's phase is k pi sin(theta)
+plus its LO delay. ``bosun_notch_array`` joins one or two slices at their BF
 nodes; each slice runs the sequencer's RTL and a first-order settling of its bias and output
 common mode.
 
@@ -270,12 +272,9 @@ The same run's model bench gives the model's figures against its transistor runs
      - 24.23 dB
      - 23.39 dB
 
-The model's end-fire S11 is worse than the transistors' (-13.5 against -18.2 dB at typical,
-the same run).
-The model takes the baseband nodes as constant over an LO period, while a BF node's time
-constant through the switch and the source, about 2.6 ns, is longer than the period at
-500 MHz; no run has yet separated the difference further. The S11 that the specification holds
-is the transistors'.
+The model's end-fire S11 is worse than the transistors' (-14.0 against -15.5 dB at typical in
+``signoff sim signoff/bosun_notch.toml model --corner typical`` on the core with the drawn LO
+path). The S11 that the specification holds is the transistors'.
 
 Layout
 ------

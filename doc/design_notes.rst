@@ -617,12 +617,85 @@ transistors' (-13.5 against -18.2 dB at typical, where the transistors' port rea
 40.8 + j6.4 ohm). The
 model takes the BF nodes as constant over an LO period, and the node's time constant through the
 switch and source is about 2.6 ns against an LO period of 2 ns; no run has separated the two
-further. The steered depth at 90 degrees and 400 MHz agrees within 0.31, 1.19 and 0.85 dB.
+further. The steered depth at 90 degrees and 400 MHz agreed within 0.31, 1.19 and 0.85 dB.
 
 The LO duty is read at the gates half-way between the switch's source level (VCM) and VDDD,
 where half of the full overdrive is reached; at typical it is 0.251 at 400 MHz and 0.253 at
 1 GHz. A hand run of the bench's duty deck at 500 MHz (typical, extracted core) reads 0.255 at
 VDDD/2 and 0.252 at the level used, so the choice moves the duty by about 1%.
+
+Steered notch at 135 degrees
+----------------------------
+
+The model first read a steered depth of 28.4 dB with element 2's LO 135 degrees late at
+400 MHz, where the transistors read 24.3 dB, while it agreed within 1.2 dB at 90 degrees. The
+model held each BF pair's differential voltage at zero at every frequency but baseband, and
+kept the elements' coupling only through the pairs' common mode at the RF frequency, averaged
+into baseband. Each BF node's 34 pF is about 6 ohm at RF + LO (810 MHz) and at 3 LO - RF
+(790 MHz), as low as the pair's common-mode impedance at RF. With offset LOs the two elements'
+differential currents at those frequencies no longer cancel, and each mixer mixes that voltage
+back to its port with its own LO phase. That path vanishes at 90 degrees and is equal and
+opposite at 45 and 135 degrees against the common-mode path, so the transistors' depth is not
+symmetric about 90 degrees, while the old model's was (28.4 dB at both 45 and 135).
+
+The model now solves each mixer as a switched conductance over the LO harmonics RF + m LO, for
+m from -6 to 6, with the four BF node voltages at every harmonic as unknowns. Each pair presents
+its fitted differential admittance and its fitted common-mode admittance at each tone's own
+frequency, and no parameter was added. Twenty harmonics a side move the depth by under 0.1 dB.
+Split into its paths at typical, the common mode alone gives 26.7, 24.3 and 26.7 dB at 45, 90 and
+135 degrees, the differential harmonics alone 37.0 dB at 45 and 135 degrees, and both together
+29.9, 24.3 and 24.4 dB. A lag sweep at typical (transistor runs of the model bench's steering
+deck at 30, 60, 120 and 150 degrees beside the steer bench's lags, extracted core with schematic
+LO buffers) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - lag (degrees)
+     - transistors (dB)
+     - earlier model (dB)
+     - harmonic model (dB)
+   * - 30
+     - 34.10
+     - 31.44
+     - 33.21
+   * - 45
+     - 30.53
+     - 28.43
+     - 29.90
+   * - 60
+     - 28.00
+     - 26.66
+     - 27.53
+   * - 90
+     - 24.55
+     - 25.40
+     - 24.35
+   * - 120
+     - 23.53
+     - 26.64
+     - 23.48
+   * - 135
+     - 24.31
+     - 28.39
+     - 24.38
+   * - 150
+     - 26.42
+     - 31.40
+     - 26.57
+
+With the same netlist the model bench reads the largest steered error over 90 and 135 degrees
+at 0.20, 0.31 and 0.22 dB at typical, slow_cold and fast_hot (against 4.08, 4.03 and 4.13 dB at
+135 degrees before) and the gain error at 0.24, 0.32 and 0.16 dB. The shallowest lag is
+therefore near 120 degrees, not 135: the transistors read 23.5 dB there at typical, and the
+model puts the least depth at 110 to 120 degrees at every corner, 22.3 dB at fast_hot, above the
+limit of 20 dB. The steer bench keeps 45, 90 and 135 degrees, and the model's lag sweep in the
+datasheet covers the rest.
+
+Verilator unrolled the harmonic loops and took more than ten minutes to compile the model, so
+the model bench builds it with an unroll count of 4. The array's solve was an always_comb
+block, which Verilator re-evaluated on every clock edge (18,000 solves, 33 s), and now has an
+explicit sensitivity list (556 solves, 0.9 s).
 
 Model fault
 -----------

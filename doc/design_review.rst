@@ -278,10 +278,17 @@ converged (R24). The results column names the run that gives each figure, on the
      - Steering at 135 degrees reads 24.4 dB at typical and 400 MHz, where the model predicts
        28.4 dB.
      - moderate
-     - The steer bench takes 135 degrees, and the model's common-mode coupling is corrected
-       until it agrees within 2 dB at 90 and 135 degrees.
-     - not made yet; the steer bench runs 45 and 90 degrees, and model_steered_depth compares
-       90 degrees (0.85 dB at typical in the model's convergence run)
+     - The steer bench takes 135 degrees (and 115, R26). The cause was not the common mode: the
+       model held the pairs' difference at zero away from baseband, and with offset LOs the
+       elements couple through it at RF + LO and 3 LO - RF, where the BF capacitance is a few
+       ohms. The model now solves the mixers over the LO harmonics with both the pairs'
+       differential and common-mode admittances (design notes, "Steered notch at 135
+       degrees").
+     - model bench at typical on the drawn LO path (``signoff sim signoff/bosun_notch.toml model
+       --corner typical``): model 24.37 and 24.38 dB against the transistors' 24.56 and
+       24.31 dB at 90 and 135 degrees, largest error 0.19 dB (limit 2 dB); at slow_cold and
+       fast_hot, before the LO path was drawn, 0.31 and 0.22 dB; every corner in the README's
+       results table
    * - R18
      - CI took 45 minutes on 8 cores in one run; on 2 cores it would pass two hours.
      - serious
@@ -333,3 +340,70 @@ converged (R24). The results column names the run that gives each figure, on the
        notch, slice, power, steer, steer500, endfire1g, model and tiastart hold within their
        bounds with trtol 7 and chgtol at its default; the ripple bench needs ngspice's own
        tolerances (trtol 1), which CI cannot hold (R22)
+
+Review of the drawn LO path and the harmonic model
+--------------------------------------------------
+
+The drawn LO path and the model's harmonic solve (R17) were read by a reviewer with no part in
+them, by hand calculation, a separate time-step simulation of the switched network and a
+rebuild of the layout and the model, without ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run, and result
+   * - R25
+     - The steered S11 read port 1 alone, and with element 2's LO late port 1 is the better
+       port: the model reads port 2 at -10.9 dB against -17.6 dB for port 1 at 114 degrees,
+       fast_hot, 400 MHz.
+     - moderate
+     - The steering runs sense both ports, and steer.s11_db and steer500.s11_db take the
+       worse; the model prints the worse port too.
+     - steer bench at typical (``signoff sim signoff/bosun_notch.toml steer --corner typical``,
+       drawn LO path): the worse port reads -13.2 dB at 115 degrees (port 2, where port 1 reads
+       -20.0 dB), limit -8 dB; every corner in the README's results table
+   * - R26
+     - The shallowest lag lies near 115 degrees, which no row held: the model reads 22.2 dB
+       at fast_hot there against 23.2 dB at 90 and 135 degrees, and the transistors 23.5 dB
+       at 120 degrees against 24.3 dB at 135 (typical).
+     - moderate
+     - The steer and steer500 benches run 45, 90, 115 and 135 degrees. The model's row keeps
+       90 and 135 degrees.
+     - the same steer run: 30.5, 24.6, 23.3 and 24.3 dB at 45, 90, 115 and 135 degrees (limit
+       20 dB); every corner in the README's results table
+   * - R27
+     - The test of the model's path through the pairs' difference could not catch a factor of
+       2: doubling or halving the differential admittance kept its figure inside the test's
+       window of 25 to 50 dB.
+     - minor
+     - A test holds the model at 45, 90 and 135 degrees within 0.1 dB of a time-step
+       simulation of a network with both paths, where 45 and 135 degrees differ by 5.8 dB.
+     - tests/test_model_bench.py, test_model_both_paths_against_time_steps: passes
+   * - R28
+     - The loduty bench paired the two elements' edges by their order in the window, so a
+       2 ps skew across the window's start read -998 ps.
+     - minor
+     - Each difference is taken within half an LO period.
+     - tests/test_figures.py, test_loduty_skew_across_the_window_edge: passes
+   * - R29
+     - The documents still described the earlier model, two lags and the earlier fault
+       figures.
+     - moderate
+     - The datasheet's model section, the design notes and this table were brought up to the
+       harmonic model and the four lags.
+     - this change's documents
+   * - R30
+     - Each LO buffer's ground joins the mixer's ground riser and returns along the TIAs'
+       8 um ground wire to the core's one VSS pin: by hand, 2.5 mA raises the Q TIA's ground
+       taps 11.7 to 12.9 mV and the I TIA's 0.2 to 8.5 mV above the pin, with the LO's current
+       pulses on the same wire. The extraction holds capacitance only, so no bench sees it.
+     - minor
+     - None yet. The drop is common to both sides of each TIA and reaches the differential
+       output only through mismatch; the ground plan is settled when the slice is assembled
+       as one macro, with a VSS pin of the buffers' own on the core's top edge.
+     - not simulated; the core is extracted with capacitance only

@@ -117,6 +117,10 @@ module model_tb;
     return db20(magnitude(div(sub(impedance, cplx(SOURCE_OHMS, 0.0)), add(impedance, cplx(SOURCE_OHMS, 0.0)))));
   endfunction
 
+  function automatic real max_real(real a, real b);
+    return a > b ? a : b;
+  endfunction
+
   // element k's phase for a plane wave from angle degrees, with half-wavelength spacing
   function automatic complex_t arrival(int k, real degrees);
     return expj(k * PI * $sin(degrees * PI / 180.0));
@@ -167,7 +171,9 @@ module model_tb;
       single_tone(STEER_LO_HZ, lag, expj((180.0 - lag) * PI / 180.0));
       peak = single_out;
       peak_gain = gain_db(peak);
-      $display("steer_%0d_s11_db = %0.4f", int'(lag), s11_db(single_source[0], single_current[0]));
+      // a lag loads the two ports unequally, so the worse one is given
+      $display("steer_%0d_s11_db = %0.4f", int'(lag),
+               max_real(s11_db(single_source[0], single_current[0]), s11_db(single_source[1], single_current[1])));
       single_tone(STEER_LO_HZ, lag, expj(-lag * PI / 180.0));
       null_out = single_out;
       depth = db20(magnitude(peak) / magnitude(null_out));

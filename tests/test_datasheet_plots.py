@@ -36,7 +36,8 @@ def endfire_run(run_folder, lo_hz, gain, depth, impedance):
     columns = {"time": time,
                "v(out_ip)": 0.3 + amplitude / 2 * np.cos(phase), "v(out_in)": 0.3 - amplitude / 2 * np.cos(phase),
                "v(out_qp)": 0.3 + amplitude / 2 * np.sin(phase), "v(out_qn)": 0.3 - amplitude / 2 * np.sin(phase),
-               "v(rf1)": np.real(impedance * 1e-4 * carrier), "i(visense1)": np.real(1e-4 * carrier)}
+               "v(rf1)": np.real(impedance * 1e-4 * carrier), "i(visense1)": np.real(1e-4 * carrier),
+               "v(rf2)": np.real(impedance * 1e-4 * carrier), "i(visense2)": np.real(1e-4 * carrier)}
     folder = pathlib.Path(run_folder) / "spec" / "endfire_lo" / f"typical_lo_freq_{lo_hz:.1f}"
     write(folder / "steer_0.txt", columns)
     return folder
@@ -218,7 +219,8 @@ def model_run(run_folder, sweep_text, gain=20.0, depth=10.0):
           {"time": time,
            "v(out_ip)": 0.3 + amplitude / 2 * np.cos(phase), "v(out_in)": 0.3 - amplitude / 2 * np.cos(phase),
            "v(out_qp)": 0.3 + amplitude / 2 * np.sin(phase), "v(out_qn)": 0.3 - amplitude / 2 * np.sin(phase),
-           "v(rf1)": np.real(50 * 1e-4 * carrier), "i(visense1)": np.real(1e-4 * carrier)})
+           "v(rf1)": np.real(50 * 1e-4 * carrier), "i(visense1)": np.real(1e-4 * carrier),
+           "v(rf2)": np.real(50 * 1e-4 * carrier), "i(visense2)": np.real(1e-4 * carrier)})
     return folder
 
 

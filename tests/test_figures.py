@@ -237,18 +237,19 @@ def test_handoff_late_ready_fails(tmp_path):
         figures.handoff(str(tmp_path), VDDD)
 
 
-def steer_file(path, lo_hz, peak, null, impedance):
+def steer_file(path, lo_hz, peak, null, impedance, impedance_2=None):
     rf_hz = lo_hz + 10e6
     (start, flip), (_, stop) = figures.STEER_WINDOWS
     time = np.linspace(start - 10e-9, stop, 52001)
     amplitude = np.where(time < flip, peak, null)
-    current = 1e-4 * np.cos(2 * math.pi * rf_hz * time - 0.7)
-    voltage = np.real(impedance * 1e-4 * np.exp(1j * (2 * math.pi * rf_hz * time - 0.7)))
     phase = 2 * math.pi * 10e6 * time
     columns = {"time": time,
                "v(out_ip)": 0.3 + amplitude / 2 * np.cos(phase), "v(out_in)": 0.3 - amplitude / 2 * np.cos(phase),
-               "v(out_qp)": 0.3 + amplitude / 2 * np.sin(phase), "v(out_qn)": 0.3 - amplitude / 2 * np.sin(phase),
-               "v(rf1)": voltage, "i(visense1)": current}
+               "v(out_qp)": 0.3 + amplitude / 2 * np.sin(phase), "v(out_qn)": 0.3 - amplitude / 2 * np.sin(phase)}
+    for port, port_impedance, shift in ((1, impedance, 0.7), (2, impedance_2 or impedance, 2.1)):
+        carrier = np.exp(1j * (2 * math.pi * rf_hz * time - shift))
+        columns[f"v(rf{port})"] = np.real(port_impedance * 1e-4 * carrier)
+        columns[f"i(visense{port})"] = np.real(1e-4 * carrier)
     write(path, columns)
 
 
@@ -266,11 +267,12 @@ def test_steer_figures(tmp_path, lo_hz):
     assert result["s11_db"] == pytest.approx(s11_db(40 + 10j), abs=0.05)
 
 
-STEER_CASES = {"shallow": (10.0, 80 + 5j), "deep": (30.0, 45 + 2j), "middle": (20.0, 50 + 1j)}
+STEER_CASES = {"shallow": (10.0, 80 + 5j), "deep": (30.0, 45 + 2j), "middle": (20.0, 50 + 1j),
+               "near": (15.0, 52 + 1j)}
 
 
-@pytest.mark.parametrize("order", [("shallow", "deep", "middle"), ("deep", "middle", "shallow"),
-                                   ("middle", "shallow", "deep")])
+@pytest.mark.parametrize("order", [("shallow", "deep", "middle", "near"), ("deep", "middle", "near", "shallow"),
+                                   ("middle", "shallow", "near", "deep")])
 def test_steer_takes_the_worst_lag(tmp_path, order):
     available = tone.dbm_to_available_peak(-40)
     for lag, case in zip(figures.STEER_LAGS, order):
@@ -281,10 +283,18 @@ def test_steer_takes_the_worst_lag(tmp_path, order):
     assert result["s11_db"] == pytest.approx(s11_db(80 + 5j), abs=0.05)
 
 
-def test_steer_benches_run_three_lags(tmp_path):
-    assert figures.STEER_LAGS == (45, 90, 135)
+@pytest.mark.parametrize("port_1, port_2", [(80 + 5j, 45 + 2j), (45 + 2j, 80 + 5j)])
+def test_steer_takes_the_worse_port(tmp_path, port_1, port_2):
     available = tone.dbm_to_available_peak(-40)
-    for lag, depth in zip(figures.STEER_LAGS, (30.0, 20.0, 10.0)):
+    steer_file(tmp_path / "steer_90.txt", 400e6, 10 * available, available, port_1, port_2)
+    result = figures.steer(str(tmp_path), 400e6, (90,))
+    assert result["s11_db"] == pytest.approx(s11_db(80 + 5j), abs=0.05)
+
+
+def test_steer_benches_run_four_lags(tmp_path):
+    assert figures.STEER_LAGS == (45, 90, 115, 135)
+    available = tone.dbm_to_available_peak(-40)
+    for lag, depth in zip(figures.STEER_LAGS, (30.0, 20.0, 10.0, 15.0)):
         steer_file(tmp_path / f"steer_{lag}.txt", 500e6, 10 * available, 10 * available / depth, 50)
     result = figures.BENCHES["steer500"](str(tmp_path), 1.2)
     assert result["steer500.depth_db"] == pytest.approx(20, abs=0.01)
@@ -403,6 +413,13 @@ def test_loduty_skew_keeps_its_sign(tmp_path, late, early):
     loduty_file(tmp_path / "loduty.txt", {}, {(2, 0): late, (2, 90): early})
     expected = 1e12 * max(late, early, key=abs)
     assert figures.loduty(str(tmp_path), VDDD)["loduty.skew_ps"] == pytest.approx(expected, abs=0.2)
+
+
+def test_loduty_skew_across_the_window_edge(tmp_path):
+    # element 1's 0 degree gate crosses the level 1 ps before each period's start and element
+    # 2's 1 ps after it, so the window opens between them
+    loduty_file(tmp_path / "loduty.txt", {}, {(1, 0): -16e-12, (2, 0): -14e-12})
+    assert figures.loduty(str(tmp_path), VDDD)["loduty.skew_ps"] == pytest.approx(2.0, abs=0.2)
 
 
 def test_loduty_missing_gate_fails(tmp_path):

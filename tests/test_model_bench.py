@@ -233,3 +233,50 @@ def test_model_difference_at_lo_harmonics_couples(binary, tmp_path):
     sweep = np.genfromtxt(tmp_path / "sweep.txt", names=True)
     by_angle = {int(row["angle_deg"]): row for row in sweep}
     assert by_angle[0]["single_db"] < by_angle[90]["single_db"] - 100
+
+
+def node_depth(lag_deg, lo_hz=400e6, ohms=77.5, node_farads=34e-12, node_siemens=1e-4, across_ohms=50.0,
+               steps=400, periods=80, window=40):
+    """Steered depth with each BF node a capacitor and a conductance to ground and a resistor
+    across each pair, by explicit time steps of the switched network. The pairs' difference and
+    common mode both move, so the paths at the LO's harmonics and through the common mode meet."""
+    rf_hz = lo_hz + 10e6
+    step = 1 / lo_hz / steps
+    time = (np.arange(periods * steps) + 0.5) * step
+    outputs = []
+    for second in (np.exp(1j * math.radians(180 - lag_deg)), np.exp(-1j * math.radians(lag_deg))):
+        sources = [np.cos(2 * math.pi * rf_hz * time).tolist(),
+                   np.real(second * np.exp(2j * math.pi * rf_hz * time)).tolist()]
+        # each element's open switch: nodes I+ 0, I- 1, Q+ 2, Q- 3, element 2 swapped
+        nodes = []
+        for k, lag in enumerate((0.0, lag_deg)):
+            phase = np.floor(np.mod(time * lo_hz - lag / 360, 1.0) * 4).astype(int)
+            nodes.append((2 * (phase % 2) + ((phase // 2) ^ k)).tolist())
+        volts = [0.0, 0.0, 0.0, 0.0]
+        difference = np.zeros((2, len(time)))
+        for index in range(len(time)):
+            current = [-node_siemens * volt for volt in volts]
+            for pair in range(2):
+                across = (volts[2 * pair] - volts[2 * pair + 1]) / across_ohms
+                current[2 * pair] -= across
+                current[2 * pair + 1] += across
+            for k in range(2):
+                node = nodes[k][index]
+                current[node] += (sources[k][index] - volts[node]) / ohms
+            volts = [volt + flow * step / node_farads for volt, flow in zip(volts, current)]
+            difference[0, index] = volts[0] - volts[1]
+            difference[1, index] = volts[2] - volts[3]
+        keep = slice(len(time) - window * steps, len(time))
+        basis = np.exp(-2j * math.pi * (rf_hz - lo_hz) * time[keep])
+        outputs.append(math.hypot(*(abs(np.mean(difference[pair, keep] * basis)) for pair in range(2))))
+    return 20 * math.log10(outputs[0] / outputs[1])
+
+
+def test_model_both_paths_against_time_steps(binary, tmp_path):
+    # 45 and 135 degrees differ by about 6 dB here, so a wrong sign between the two paths or a
+    # factor of 2 in either shows
+    code, text = run(binary, tmp_path, "coupled_nodes.txt", f"+sweep={tmp_path / 'sweep.txt'}")
+    assert code == 0, text
+    figures = model.model_figures(text)
+    for lag in (45, 90, 135):
+        assert figures[f"steer_{lag}_depth_db"] == pytest.approx(node_depth(lag), abs=0.1)
