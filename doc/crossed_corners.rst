@@ -142,7 +142,8 @@ buffers brought it to -20.3 dB, and the weakest end is now fast_hot, where the p
 Steered notch over mismatch
 ---------------------------
 
-The steer bench (400 MHz, element 2's LO late by 45 and 90 degrees) was run once over five
-fixed-seed mismatch samples at typical on the extracted core (``make crossed``). The depth at 90
+The steer bench (400 MHz, element 2's LO late by 45 and 90 degrees, port 1's S11, with the
+schematic LO buffers) was run once over five fixed-seed mismatch samples at typical on the
+extracted core (``make crossed``), before the bench took 115 and 135 degrees and both ports. The depth at 90
 degrees read 24.8 to 25.2 dB and at 45 degrees 30.3 to 30.9 dB, and the peak state's S11 stayed
 at -18.5 dB or below, against the project rows of 20 dB and -8 dB.

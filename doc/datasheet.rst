@@ -116,7 +116,7 @@ figure is an estimate from .noise of a baseband equivalent, because ngspice has 
 noise analysis. The model rows compare the real-number model, fitted to block runs of the
 extracted core at the same corner, with transistor runs of the slice. All values come from
 the runs of ``signoff run`` on ``signoff/bosun_notch.toml`` and ``signoff/core.toml`` that
-``.ci/run`` made on a clean clone of commit 4807164, and the table is written from their
+``.ci/run`` made on a clean clone of commit 6dd0734, and the table is written from their
 ``spec/values.csv`` by ``tools/results_table.py --rst``.
 
 .. include:: characteristics_table.rst
@@ -242,11 +242,11 @@ at the gates at 400 MHz and 1 GHz, the OTA gain and poles and the feedback and B
 currents injected into the BF pair and the outputs, and the pair's common mode from a current
 injected into both BF nodes. It writes them to ``model_params.txt`` in its run folder, in the
 format that ``tb/model_tb.sv`` reads (``+params=FILE``). In the CI run named above, from the
-extracted core at typical, they are 26.8 ohm, a duty
-of 0.251 at 400 MHz, an OTA gain of 93.8 with poles at 4.05 MHz and 651 MHz, RF of 998 ohm, CF
-of 4.91 pF, 33.9 pF on each BF node and 66.2 pF of common-mode capacitance for each pair.
-The same run's model bench gives the model's figures against its transistor runs of the slice
-(extracted core):
+extracted core at typical, they are 26.8 ohm, a duty of 0.250 at 400 MHz and 0.251 at 1 GHz, an
+OTA gain of 93.8 with poles at 4.05 MHz and 649 MHz, RF of 998 ohm, CF of 4.91 pF, 33.9 pF on
+each BF node and 66.2 pF of common-mode capacitance for each pair. The same run's model bench
+gives the model's figures against its transistor runs of the slice (extracted core, steered
+depth at 400 MHz with element 2's LO late by 90 and by 135 degrees):
 
 .. list-table::
    :header-rows: 1
@@ -254,27 +254,34 @@ The same run's model bench gives the model's figures against its transistor runs
    * - corner
      - end-fire gain, model
      - end-fire gain, transistors
-     - steered depth, model
-     - steered depth, transistors
+     - steered depth at 90 degrees, model
+     - steered depth at 90 degrees, transistors
+     - steered depth at 135 degrees, model
+     - steered depth at 135 degrees, transistors
    * - typical
-     - 26.24 dB
-     - 25.63 dB
-     - 25.40 dB
-     - 25.08 dB
+     - 26.22 dB
+     - 25.98 dB
+     - 24.37 dB
+     - 24.56 dB
+     - 24.38 dB
+     - 24.31 dB
    * - slow_cold
-     - 25.70 dB
-     - 25.74 dB
-     - 27.19 dB
-     - 26.01 dB
+     - 25.67 dB
+     - 25.34 dB
+     - 26.16 dB
+     - 26.45 dB
+     - 26.23 dB
+     - 26.14 dB
    * - fast_hot
-     - 25.56 dB
-     - 25.35 dB
-     - 24.23 dB
-     - 23.39 dB
+     - 25.54 dB
+     - 25.34 dB
+     - 23.21 dB
+     - 23.41 dB
+     - 23.19 dB
+     - 23.11 dB
 
-The model's end-fire S11 is worse than the transistors' (-14.0 against -15.5 dB at typical in
-``signoff sim signoff/bosun_notch.toml model --corner typical`` on the core with the drawn LO
-path). The S11 that the specification holds is the transistors'.
+The model's end-fire S11 is worse than the transistors' (-14.0 against -15.5 dB at typical,
+the same run). The S11 that the specification holds is the transistors'.
 
 Layout
 ------

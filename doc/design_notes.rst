@@ -312,6 +312,45 @@ not made with these tolerances. Every sample that was run holds the limit of 200
 slow_cold exceed the design's target of 100 uV (169.0 and 165.4 uV), so the LO chains' matching,
 and then the LO supply, are still needed.
 
+With the LO buffers drawn into the core, the same runs on the core with the drawn LO path read
+as follows (copies of the run folders of ``signoff sim signoff/bosun_notch.toml ripple`` at each
+corner, ngspice's own tolerances). The extracted netlist now holds the buffers' devices, so each
+sample's draws fall on other devices than before, and a sample number names a new draw:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sample 1
+     - sample 2
+     - sample 3
+     - sample 4
+     - sample 5
+   * - typical
+     - 154.2, 129.8 uV
+     - TYPICAL_2
+     - TYPICAL_3
+     - TYPICAL_4
+     - TYPICAL_5
+   * - slow_cold
+     - 203.1, 179.6 uV
+     - 150.6, 7.5 uV
+     - 16.6, 55.3 uV
+     - 33.2, 121.7 uV
+     - not run
+   * - fast_hot
+     - not run
+     - not run
+     - not run
+     - 33.9, 54.9 uV
+     - not run
+
+Slow_cold sample 1 reads 203.1 uV on I, over the limit of 200 uV, and four of the samples run
+exceed the design's target of 100 uV. Each run took 2380 to 2470 s of CPU. The drawn buffers
+extract alike for both elements (see "LO buffers drawn"), so the ripple comes from the devices'
+mismatch and not from the wiring. The row is missed on converged figures, and the LO chains'
+matching and then the LO supply are the next steps, as the plan sets out.
+
 The tolerances were checked on two samples. trtol 3 in place of 1 read 34.1 and 62.1 uV on
 typical sample 1, and 55.7 and 96.1 uV on slow_cold sample 1. The design review's runs of typical
 sample 1 with the earlier window, 150 ns after the LO starts (R24), read 31.5 and 58.3 uV with
@@ -689,8 +728,15 @@ at 0.20, 0.31 and 0.22 dB at typical, slow_cold and fast_hot (against 4.08, 4.03
 135 degrees before) and the gain error at 0.24, 0.32 and 0.16 dB. The shallowest lag is
 therefore near 120 degrees, not 135: the transistors read 23.5 dB there at typical, and the
 model puts the least depth at 110 to 120 degrees at every corner, 22.3 dB at fast_hot, above the
-limit of 20 dB. The steer bench keeps 45, 90 and 135 degrees, and the model's lag sweep in the
-datasheet covers the rest.
+limit of 20 dB. The steer benches therefore run 115 degrees as well. In the clean-clone CI run
+of commit 6dd0734 (drawn LO path) 115 degrees is the shallowest lag at every corner, 23.3, 25.3
+and 22.3 dB at typical, slow_cold and fast_hot, and the model row, which keeps 90 and 135
+degrees, reads 0.19, 0.29 and 0.20 dB of error.
+
+A lag also loads the two ports unequally, and the steering runs read port 1 alone. Port 2 is the
+worse port when element 2's LO is late: in the same CI run it reads -13.2 and -11.4 dB at
+115 degrees at typical and fast_hot, where port 1 reads -20.0 and -18.8 dB. The steering runs
+now sense both ports and the S11 rows take the worse.
 
 Verilator unrolled the harmonic loops and took more than ten minutes to compile the model, so
 the model bench builds it with an unroll count of 4. The array's solve was an always_comb
@@ -717,7 +763,11 @@ the core's LVS saw the difference. The fault now makes the slip in the buffer's 
 its layout script alike, as a layout drawn to match a wrong schematic would carry it, and its
 build draws and extracts the core again. The copy's core passes LVS with the slip, and its
 slice bench at typical (``signoff sim signoff/bosun_notch.toml slice --corner typical``, extracted
-core with the drawn LO path) reads 18.40 dB of tone gain, below the limit of 20 dB.
+core with the drawn LO path) reads 18.40 dB of tone gain, below the limit of 20 dB. On a copy
+with the harmonic model, its model bench at typical fits a duty of 0.375 and a switch
+resistance of 6.2 ohm, and the model prints 30.16 dB of end-fire gain where the transistors
+read 18.43 dB; the figures above it, from the earlier model and the schematic LO buffers, are
+kept as they were read.
 
 Sequencer flow
 --------------

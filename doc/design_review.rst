@@ -284,19 +284,18 @@ converged (R24). The results column names the run that gives each figure, on the
        ohms. The model now solves the mixers over the LO harmonics with both the pairs'
        differential and common-mode admittances (design notes, "Steered notch at 135
        degrees").
-     - model bench at typical on the drawn LO path (``signoff sim signoff/bosun_notch.toml model
-       --corner typical``): model 24.37 and 24.38 dB against the transistors' 24.56 and
-       24.31 dB at 90 and 135 degrees, largest error 0.19 dB (limit 2 dB); at slow_cold and
-       fast_hot, before the LO path was drawn, 0.31 and 0.22 dB; every corner in the README's
-       results table
+     - model bench, row model_steered_depth, in the clean-clone CI run of commit 6dd0734
+       (drawn LO path): largest error over 90 and 135 degrees 0.19, 0.29 and 0.20 dB at
+       typical, slow_cold and fast_hot (limit 2 dB); at 135 degrees the model reads 24.38,
+       26.23 and 23.19 dB against the transistors' 24.31, 26.14 and 23.11 dB
    * - R18
      - CI took 45 minutes on 8 cores in one run; on 2 cores it would pass two hours.
      - serious
      - Run time is budgeted by running LO. Every LO bench's windows open 50 ns after the LO
        starts or the tone flips, and the CPU time of each bench at every corner is tabled.
-     - CPU table (doc/runtime.rst): the clean-clone CI run of commit 4807164 took 81 minutes on
-       8 cores and 488 CPU minutes of ngspice, over the 30-minute aim; converged ripple runs
-       would add about 630 CPU minutes
+     - CPU table (doc/runtime.rst): the clean-clone CI run of commit 6dd0734 took 81 minutes on
+       8 cores and 504 CPU minutes of ngspice, over the 30-minute aim; converged ripple runs
+       would add about 530 CPU minutes
    * - R19
      - An LO supply at a fixed 1.06 V leaves 60 mV across its pass device at the ripple
        bench's trough at slow_cold, where it needs 80 mV.
@@ -364,9 +363,10 @@ rebuild of the layout and the model, without ngspice runs.
      - moderate
      - The steering runs sense both ports, and steer.s11_db and steer500.s11_db take the
        worse; the model prints the worse port too.
-     - steer bench at typical (``signoff sim signoff/bosun_notch.toml steer --corner typical``,
-       drawn LO path): the worse port reads -13.2 dB at 115 degrees (port 2, where port 1 reads
-       -20.0 dB), limit -8 dB; every corner in the README's results table
+     - steer bench in the clean-clone CI run of commit 6dd0734: the worse port reads -13.2,
+       -19.4 and -11.4 dB at typical, slow_cold and fast_hot (port 2 at typical and fast_hot,
+       where port 1 reads -20.0 and -18.8 dB at 115 degrees), and steer500 -13.8 dB; limit
+       -8 dB
    * - R26
      - The shallowest lag lies near 115 degrees, which no row held: the model reads 22.2 dB
        at fast_hot there against 23.2 dB at 90 and 135 degrees, and the transistors 23.5 dB
@@ -374,8 +374,9 @@ rebuild of the layout and the model, without ngspice runs.
      - moderate
      - The steer and steer500 benches run 45, 90, 115 and 135 degrees. The model's row keeps
        90 and 135 degrees.
-     - the same steer run: 30.5, 24.6, 23.3 and 24.3 dB at 45, 90, 115 and 135 degrees (limit
-       20 dB); every corner in the README's results table
+     - the same CI run: 115 degrees is the shallowest lag at every corner, 23.3, 25.3 and
+       22.3 dB at typical, slow_cold and fast_hot against 24.3, 26.1 and 23.1 dB at 135
+       degrees, and 25.0 dB at 500 MHz, typical (limit 20 dB)
    * - R27
      - The test of the model's path through the pairs' difference could not catch a factor of
        2: doubling or halving the differential admittance kept its figure inside the test's

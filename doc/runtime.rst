@@ -12,25 +12,34 @@ the mismatch samples together. Each deck prints its process's CPU time at its en
 (``tools/cpu_seconds.sh``), because ngspice's own run-time report gives elapsed times, which the
 earlier tables used. The table was written by ``python3 tools/cpu_table.py
 build/signoff/bosun_notch`` from the run of ``signoff run signoff/bosun_notch.toml`` that
-``.ci/run`` made on a clean clone of commit 4807164 on the 8-core machine that runs CI.
+``.ci/run`` made on a clean clone of commit 6dd0734 on the 8-core machine that runs CI.
 
 .. include:: runtime_table.rst
 
-The whole of ``.ci/run`` on that clean clone took 81 minutes (4862 s) of wall time on the
-8-core machine, which twelve ripple runs outside CI shared at the lowest priority, against the
-aim of 30 minutes. Its ngspice runs took 29263 s (488 minutes) of CPU time: the ripple bench's
-eighteen runs 206 minutes of it, the notch bench's eighteen 75 and the tiastart bench's three 71.
-The planted faults took 221 s after the benches. On 2 cores the CPU total alone comes to about
-4 hours, twice CI's limit; no two-core run was made.
+The whole of ``.ci/run`` on that clean clone took 81 minutes (4837 s) of wall time on the
+8-core machine, which four ripple runs outside CI shared at the lowest priority, against the
+aim of 30 minutes. Its ngspice runs took 30214 s (504 minutes) of CPU time: the ripple bench's
+eighteen runs 201 minutes of it, the notch bench's eighteen 66, the tiastart bench's three 60
+and the steer bench's three, now with four lags each, 50. The planted faults took 188 s after
+the benches, and the core's configuration 6 minutes after those. On 2 cores the CPU total alone
+comes to about 4.2 hours, twice CI's limit; no two-core run was made.
+
+Against the run of commit 4807164, before the LO buffers were drawn, the steering benches took
+twice their CPU time for twice the lags (45, 90, 115 and 135 degrees in place of 45 and 90), and
+the model bench a third more for its reference at 135 degrees. The benches that run the slice
+with the LO took 2 to 18% less, with the drawn buffers' extracted devices in place of the
+schematic ones and their estimated wire loads (notch 3955 s against 4494 s, tiastart 3615 s
+against 4270 s).
 
 The ripple bench in CI keeps chgtol 1e-12, whose figures are not converged. With ngspice's own
-tolerances, which the ripple figure needs, one ripple run took 2700 to 2880 s of CPU
-(copies of the row's runs outside CI, design notes), so the row's eighteen runs would add about
-630 CPU minutes to the table's total. On 8 cores that is more than CI's two hours can
+tolerances, which the ripple figure needs, one ripple run took 2380 to 2470 s of CPU on the core
+with the drawn LO path (copies of the row's runs outside CI, design notes), so the row's
+eighteen runs would add about 530 CPU minutes to the table's total. On 8 cores that is more than CI's two hours can
 hold, and the ripple rows stay open.
 
 The model bench's CPU time is that of its five ngspice decks (block runs and the two transistor
-references); its Verilator build adds about 25 s of CPU a corner that the table does not count.
+references); its Verilator build, with the harmonic solve, adds about 90 s of CPU a corner (one
+build outside CI) that the table does not count.
 The flow bench runs the OpenROAD flow, about a minute on two threads, when ``build/flow`` is not
 up to date.
 

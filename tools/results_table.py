@@ -15,9 +15,9 @@ import tomllib
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 SOURCES = {"layout": "extracted", "schematic": "schematic"}
 
-# What each bench simulates, for the datasheet. Every slice bench holds the extracted core with
-# the LO buffers, bias and sequencer as schematic; the stability bench opens the loops of the
-# schematic OTA and network.
+# What each bench simulates, for the datasheet. Every slice bench holds the extracted core, LO
+# buffers included, with the bias and sequencer as schematic; the stability bench opens the
+# loops of the schematic OTA and network.
 BENCH_SOURCES = {
     "stability": "schematic",
     "coreac": "extracted core",

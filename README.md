@@ -34,48 +34,49 @@ OTA and network. The core's own rows hold the loops of the extracted core (core_
 LO duty at the eight switch gates of the drawn LO path (lo_gate_duty).
 
 The figures come from the runs of `signoff run` on `signoff/bosun_notch.toml` and
-`signoff/core.toml` that `.ci/run` made on a clean clone of commit 4807164, 81 minutes on 8 cores, ending SIGNOFF OPEN and SIGNOFF PASS. Each cell is the worst
+`signoff/core.toml` that `.ci/run` made on a clean clone of commit 6dd0734, 81 minutes on 8 cores, ending SIGNOFF OPEN and SIGNOFF PASS. Each cell is the worst
 run at that corner, mismatch samples included where the row draws them, and an empty cell is a
 corner that the row does not use. The source column is the netlist label that signoff writes
-for each row: it reads schematic for the rows of the slice configuration, whose LO buffers, bias
-and sequencer are schematic, although every one of those runs that holds the core simulates the
-extracted one (the cells of each run's deck hold the merged extraction), and extracted for the
-core's own row. The table is written by `tools/results_table.py` from those runs'
+for each row: it reads schematic for the rows of the slice configuration, whose bias and
+sequencer are schematic, although every one of those runs that holds the core simulates the
+extracted one with its LO buffers (the cells of each run's deck hold the merged extraction), and
+extracted for the core's own rows. The table is written by `tools/results_table.py` from those runs'
 `spec/values.csv`. A limit is the specification's; the rows steered_*, endfire_s11_1g,
-model_steered_depth and core_peaking are the project's. The source reads configured for the
+model_steered_depth, core_peaking and lo_gate_duty are the project's. The source reads configured for the
 sequencer's rows, which come from its Icarus bench and its OpenROAD flow. The datasheet gives
 the same values with the source of each row spelled out.
 
 | row | figure | limit | source | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| notch_depth | notch.depth_db | at least 20 dB | schematic | 49 | 46.35 | 51.54 |
-| endfire_gain | notch.gain_db | at least 20 dB | schematic | 26 | 25.37 | 25.39 |
-| endfire_s11 | notch.s11_db | at most -8 dB | schematic | -15.77 | -20.55 | -13.95 |
-| supply_ripple | ripple.output_uv | at most 200 uV | schematic | 0.3234 | 0.3437 | 0.2748 |
-| supply_ripple_mismatch | ripple.output_uv | at most 200 uV | schematic | 312.2 | 2897 | 976.5 |
+| notch_depth | notch.depth_db | at least 20 dB | schematic | 51.46 | 48.27 | 51.35 |
+| endfire_gain | notch.gain_db | at least 20 dB | schematic | 25.98 | 25.34 | 25.34 |
+| endfire_s11 | notch.s11_db | at most -8 dB | schematic | -15.52 | -20.71 | -13.89 |
+| supply_ripple | ripple.output_uv | at most 200 uV | schematic | 0.3262 | 0.2781 | 0.2655 |
+| supply_ripple_mismatch | ripple.output_uv | at most 200 uV | schematic | 841 | 1251 | 1074 |
 | wakeup_time | wakeup.time_us | at most 2 us | schematic | 1.561 | 1.561 | 1.561 |
-| powerdown_current | powerdown.current_ua | at most 5 uA | schematic |  |  | 2.718 |
-| active_power | power.total_mw | at most 24 mW | schematic | 11.85 |  |  |
+| powerdown_current | powerdown.current_ua | at most 5 uA | schematic |  |  | 2.714 |
+| active_power | power.total_mw | at most 24 mW | schematic | 11.16 |  |  |
 | noise_figure (stretch) | noise.nf_dsb_db | at most 6 dB | schematic | 8.481 | 9.003 | 8.149 |
-| model_gain_error | model.gain_error_db | at most 1 dB | schematic | 0.2459 | 0.3228 | 0.1712 |
-| function_typical | slice.function_db | at least 20 dB | schematic | 26 |  |  |
-| function_corners | slice.function_db | at least 20 dB | schematic | 26 | 25.37 | 25.4 |
+| model_gain_error | model.gain_error_db | at most 1 dB | schematic | 0.2405 | 0.3276 | 0.1911 |
+| function_typical | slice.function_db | at least 20 dB | schematic | 25.98 |  |  |
+| function_corners | slice.function_db | at least 20 dB | schematic | 25.98 | 25.33 | 25.35 |
 | ota_stability_dm | stability.dm_margin_deg | at least 45 deg | schematic | 59.54 | 53.88 | 63.08 |
 | ota_stability_cm | stability.cm_margin_deg | at least 45 deg | schematic | 55.25 | 57.67 | 55.67 |
 | tia_startup | tiastart.settle_us | at most 0.8 us | schematic | 0.322 | 0.398 | 0.246 |
-| bias_startup_time | startup.time_us | at most 1 us | schematic | 0.03358 | 0.04045 | 0.03155 |
+| bias_startup_time | startup.time_us | at most 1 us | schematic | 0.03359 | 0.04045 | 0.03159 |
 | bias_startup_ramp | startup.ramp_ratio | 0.99 to 1.01 | schematic | 1 | 1 | 1 |
 | sequencer_bench | sequencer.failures | at most 0 | configured | 0 |  |  |
 | sequencer_setup | flow.setup_slack_ns | at least 0 ns | configured | 38.59 |  |  |
 | sequencer_hold | flow.hold_slack_ns | at least 0 ns | configured | 0.1098 |  |  |
 | sequencer_route | flow.route_violations | at most 0 | configured | 0 |  |  |
-| steered_depth | steer.depth_db | at least 20 dB | schematic | 24.55 | 26.44 | 23.42 |
-| steered_s11 | steer.s11_db | at most -8 dB | schematic | -17.16 | -19.59 | -15.46 |
-| steered_depth_500 | steer500.depth_db | at least 20 dB | schematic | 26.48 |  |  |
-| steered_s11_500 | steer500.s11_db | at most -8 dB | schematic | -16.95 |  |  |
-| endfire_s11_1g | endfire1g.s11_db | at most -8 dB | schematic | -16.87 | -20.25 | -14.59 |
-| model_steered_depth | model.steered_error_db | at most 2 dB | schematic | 0.8537 | 0.7494 | 0.8193 |
-| core_peaking | coreac.peaking_db | at most 2 dB | extracted | 0.885 | 0.4495 | 1.603 |
+| steered_depth | steer.depth_db | at least 20 dB | schematic | 23.3 | 25.28 | 22.29 |
+| steered_s11 | steer.s11_db | at most -8 dB | schematic | -13.22 | -19.42 | -11.4 |
+| steered_depth_500 | steer500.depth_db | at least 20 dB | schematic | 24.96 |  |  |
+| steered_s11_500 | steer500.s11_db | at most -8 dB | schematic | -13.83 |  |  |
+| endfire_s11_1g | endfire1g.s11_db | at most -8 dB | schematic | -16.69 | -20.67 | -14.68 |
+| model_steered_depth | model.steered_error_db | at most 2 dB | schematic | 0.193 | 0.2885 | 0.1978 |
+| core_peaking | coreac.peaking_db | at most 2 dB | extracted | 0.8869 | 0.4519 | 1.604 |
+| lo_gate_duty | loduty.duty_error_pct | at most 2 % | extracted | 0.05 | 0.1812 | 0.225 |
 
 Both ripple rows are open. Every LO bench runs tolerances that a convergence run on its worst
 case showed to hold when the time step tightens, except the ripple bench: its figure needs
