@@ -123,10 +123,10 @@ the runs of ``signoff run`` on ``signoff/bosun_notch.toml`` and ``signoff/core.t
 
 The supply ripple rows are not signed off. The ripple bench's figures in the table were read
 with tolerances under which the LO buffers' edges have no step control, and they read up to ten
-times too high. With ngspice's own tolerances, in runs of the extracted core outside CI recorded in the design
-notes, typical
-sample 1 reads 57.7 uV, the five slow_cold samples 51.1 to 169.0 uV and the five fast_hot
-samples 11.4 to 69.7 uV, against at most 200 uV; those runs cost more CPU time than CI holds.
+times too high. With ngspice's own tolerances, in runs of the extracted core with the drawn LO
+path outside CI recorded in the design notes, the five typical samples read 43.3 to 154.2 uV,
+the five slow_cold samples 55.3 to 203.1 uV and the fast_hot samples 50.2 to 95.8 uV, against at
+most 200 uV: slow_cold sample 1 misses the row. Those runs cost more CPU time than CI holds.
 The noise figure is a stretch row and is not met.
 
 Typical curves

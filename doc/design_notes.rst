@@ -328,25 +328,26 @@ sample's draws fall on other devices than before, and a sample number names a ne
      - sample 5
    * - typical
      - 154.2, 129.8 uV
-     - TYPICAL_2
-     - TYPICAL_3
-     - TYPICAL_4
-     - TYPICAL_5
+     - 99.9, 10.7 uV
+     - 15.9, 43.3 uV
+     - 18.4, 91.5 uV
+     - 7.4, 136.7 uV
    * - slow_cold
      - 203.1, 179.6 uV
      - 150.6, 7.5 uV
      - 16.6, 55.3 uV
      - 33.2, 121.7 uV
-     - not run
+     - 18.5, 171.2 uV
    * - fast_hot
-     - not run
-     - not run
-     - not run
+     - 88.5, 95.8 uV
+     - 72.0, 27.7 uV
+     - 28.5, 50.2 uV
      - 33.9, 54.9 uV
-     - not run
+     - 24.0, 93.8 uV
 
-Slow_cold sample 1 reads 203.1 uV on I, over the limit of 200 uV, and four of the samples run
-exceed the design's target of 100 uV. Each run took 2380 to 2470 s of CPU. The drawn buffers
+Slow_cold sample 1 reads 203.1 uV on I, over the limit of 200 uV, and six of the samples run
+exceed the design's target of 100 uV (typical samples 1 and 5, slow_cold samples 1, 2, 4 and
+5). Each run took 2200 to 2560 s of CPU. The nominal runs read 0.3 uV on I and Q at every corner (0.33, 0.34 and 0.28 uV), as a symmetric slice should. The drawn buffers
 extract alike for both elements (see "LO buffers drawn"), so the ripple comes from the devices'
 mismatch and not from the wiring. The row is missed on converged figures, and the LO chains'
 matching and then the LO supply are the next steps, as the plan sets out.
@@ -599,7 +600,8 @@ its input pin at the top to its output at the bottom, which drops onto its switc
 where the slice had 11.8 fF inside the core and an estimated 20 fF outside it. The core's loduty
 bench (``signoff sim signoff/core.toml loduty --corner typical``, extracted core) reads every
 gate's duty at 1 GHz within 0.05% of 25%, and element 2's gates within 0.001 ps of element 1's:
-the two paths are mirror images and extract alike.
+the two paths are mirror images and extract alike. In the clean-clone CI run of commit 6dd0734
+the row lo_gate_duty reads 0.05, 0.18 and 0.23% at typical, slow_cold and fast_hot (limit 2%).
 
 The power bench at typical then read 11.16 mW (``signoff sim signoff/bosun_notch.toml power
 --corner typical``), against 11.85 mW with schematic buffers beside the extracted core and

@@ -270,10 +270,12 @@ converged (R24). The results column names the run that gives each figure, on the
        target on every sample, reached first by sizing the LO chains for matching with the
        converged bench and, if that does not reach it, by the LO supply of R19 to R23.
      - ripple bench with ngspice's own tolerances on the row's samples (design notes, "Supply
-       ripple over mismatch"): typical sample 1 57.7 uV, slow_cold 51.1 to 169.0 uV,
-       fast_hot 11.4 to 69.7 uV; two slow_cold samples over the 100 uV target, none over the
-       limit; typical samples 2 to 5 not run. CI cannot hold those runs, so the row stays open
-       in the pending list, and neither the resizing nor the LO supply has been judged.
+       ripple over mismatch"), first with the schematic LO buffers: typical sample 1 57.7 uV,
+       slow_cold 51.1 to 169.0 uV, fast_hot 11.4 to 69.7 uV. With the drawn LO path: typical
+       43.3 to 154.2 uV, slow_cold 55.3 to 203.1 uV, fast_hot 50.2 to 95.8 uV; slow_cold sample 1
+       is over the limit and six samples over the 100 uV target. CI cannot hold those runs;
+       the row is missed and stays in the pending list with its figure, and neither the
+       resizing nor the LO supply has been judged.
    * - R17
      - Steering at 135 degrees reads 24.4 dB at typical and 400 MHz, where the model predicts
        28.4 dB.
@@ -295,7 +297,7 @@ converged (R24). The results column names the run that gives each figure, on the
        starts or the tone flips, and the CPU time of each bench at every corner is tabled.
      - CPU table (doc/runtime.rst): the clean-clone CI run of commit 6dd0734 took 81 minutes on
        8 cores and 504 CPU minutes of ngspice, over the 30-minute aim; converged ripple runs
-       would add about 530 CPU minutes
+       would add about 520 CPU minutes
    * - R19
      - An LO supply at a fixed 1.06 V leaves 60 mV across its pass device at the ripple
        bench's trough at slow_cold, where it needs 80 mV.

@@ -32,9 +32,9 @@ schematic ones and their estimated wire loads (notch 3955 s against 4494 s, tias
 against 4270 s).
 
 The ripple bench in CI keeps chgtol 1e-12, whose figures are not converged. With ngspice's own
-tolerances, which the ripple figure needs, one ripple run took 2380 to 2470 s of CPU on the core
-with the drawn LO path (copies of the row's runs outside CI, design notes), so the row's
-eighteen runs would add about 530 CPU minutes to the table's total. On 8 cores that is more than CI's two hours can
+tolerances, which the ripple figure needs, one ripple run took 2200 to 2560 s of CPU on the core
+with the drawn LO path (copies of the row's eighteen runs outside CI, design notes), so those
+runs would add about 520 CPU minutes to the table's total. On 8 cores that is more than CI's two hours can
 hold, and the ripple rows stay open.
 
 The model bench's CPU time is that of its five ngspice decks (block runs and the two transistor

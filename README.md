@@ -78,16 +78,17 @@ the same values with the source of each row spelled out.
 | core_peaking | coreac.peaking_db | at most 2 dB | extracted | 0.8869 | 0.4519 | 1.604 |
 | lo_gate_duty | loduty.duty_error_pct | at most 2 % | extracted | 0.05 | 0.1812 | 0.225 |
 
-Both ripple rows are open. Every LO bench runs tolerances that a convergence run on its worst
+Neither ripple row is signed off on CI's own figures. Every LO bench runs tolerances that a convergence run on its worst
 case showed to hold when the time step tightens, except the ripple bench: its figure needs
 ngspice's own tolerances, and its eighteen runs (five samples and the nominal run at each
 corner) then cost more CPU time than CI's two hours on 8 cores can hold beside the other
 benches. The ripple bench in CI keeps the earlier tolerances, whose figures read up to ten times
-too high and do not count. Outside CI, with ngspice's own tolerances and the extracted core, the ripple bench read 57.7 uV on typical sample 1,
-51.1 to 169.0 uV on the five slow_cold samples and 11.4 to 69.7 uV on the five fast_hot ones,
-all under the limit of 200 uV, with two slow_cold samples over the design's target of 100 uV
-(typical samples 2 to 5 and the nominal runs were not made with those tolerances). The design notes give the convergence runs, the
-converged ripple figures and their run times, and `doc/runtime.rst` the CPU table. The noise
+too high and do not count. Outside CI, with ngspice's own tolerances and the extracted core with
+the drawn LO path, the ripple bench read 43.3 to 154.2 uV on the five typical samples, 55.3 to
+203.1 uV on the slow_cold ones and 50.2 to 95.8 uV on the fast_hot ones. Slow_cold sample 1 is over
+the limit of 200 uV, so supply_ripple_mismatch is missed, and six samples are over the design's
+target of 100 uV. The nominal runs read 0.33, 0.34 and 0.28 uV at typical, slow_cold and fast_hot, so supply_ripple holds with those tolerances too. The design notes give the convergence runs, the converged ripple
+figures and their run times, and `doc/runtime.rst` the CPU table. The noise
 figure is an estimate from .noise of a baseband equivalent, since ngspice has no periodic noise
 analysis.
 The model rows compare the real-number model, fitted by the model bench to block runs of the
