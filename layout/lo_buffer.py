@@ -18,12 +18,13 @@ LAYERS = {
 PIN_LAYERS = {"Metal3": (30, 2)}
 LABEL_LAYERS = {"Metal3": (30, 25)}
 
-# each stage: pmos (w, ng), nmos (w, ng); every device has l = 0.13 um
+# each stage: pmos (w, ng), nmos (w, ng); every device has l = 0.13 um. The sizes are the
+# schematic's, whose notes give the reasons.
 STAGES = [
-    (("4.8u", 2), ("2.4u", 1)),
-    (("9u", 3), ("4.5u", 2)),
-    (("15u", 6), ("7.5u", 3)),
-    (("42u", 21), ("18u", 9)),
+    (("4.8u", 2), ("2.4u", 1)),     # input stage five times the first cut, for less skew between chains
+    (("9u", 3), ("4.5u", 2)),       # pmos twice the nmos, for a mid-rail threshold
+    (("15u", 6), ("7.5u", 3)),      # taper of about 2 to the last stage
+    (("42u", 21), ("18u", 9)),      # drives one 48 um switch gate; pmos 2.3 times the nmos so rise matches fall
 ]
 
 CUT = 0.16
