@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := mixer lo_buffer ota tia_network bias
+CELLS := mixer lo_buffer ota tia_network bias bandgap lo_supply
 HOME_XSCHEM := $(HOME)/.xschem
 
 .PHONY: all cells setup test slice handoff crossed layout layout-picture extracted clean
@@ -37,6 +37,21 @@ crossed: all
 	signoff sim sweeps/crossed.toml endfire400 endfire1g --corner typical,slow_cold,fast_hot --samples 0 \
 	  --out build/signoff/crossed_lo_range
 	signoff sim sweeps/crossed.toml steer --corner typical --out build/signoff/crossed_steer_samples
+
+# the LO supply and its bandgap on their own, with both LO buffers and the switch gates as the
+# load, at every corner; outside CI until the LO supply feeds the slice
+.PHONY: lo-supply
+lo-supply: cells
+	signoff sim sweeps/lo_supply.toml losupply --corner typical,slow_cold,fast_hot --out build/signoff/lo_supply
+
+# the ripple bench's options against ngspice's own tolerances on each corner's worst sample, and
+# that sample at both ends of the LO range; outside CI (each converged run takes about 40 CPU
+# minutes), recorded in the design notes and rerun whenever the LO path or its supply changes
+.PHONY: ripple-convergence
+ripple-convergence: all
+	signoff sim signoff/bosun_notch.toml ripple --corner typical,slow_cold,fast_hot --out build/signoff/ripple_bench
+	python3 tools/ripple_convergence.py build/signoff/ripple_bench/spec/ripple build/signoff/ripple_tight/spec/ripple \
+	  --lo 400e6,500e6,1e9 --jobs 8
 
 # the datasheet's curves at typical, outside CI: the end-fire figures across the LO range, the
 # wake-up waveform and the model's angle sweeps, plotted into doc/ with the numbers behind each plot

@@ -135,15 +135,21 @@ def slice_function(folder, vddd):
 
 
 def ripple(folder, vddd):
+    """Differential output ripple, and the output common-mode ripple that the supplies leave."""
     lo_hz, ripple_hz = 1e9, 1e6
     start, stop = RIPPLE_WINDOW
     others = [lo_hz, CLOCK_HZ]
     columns = tone.read_wrdata(os.path.join(folder, "ripple.txt"), ["time", *OUTPUTS, "v(ready)"])
     require_ready(columns, vddd, start)
     time = columns["time"]
-    in_phase = tone.tone(time, columns["v(out_ip)"] - columns["v(out_in)"], ripple_hz, start, stop, others)
-    quadrature = tone.tone(time, columns["v(out_qp)"] - columns["v(out_qn)"], ripple_hz, start, stop, others)
-    return {"ripple.output_uv": 1e6 * max(abs(in_phase), abs(quadrature))}
+
+    def amplitude(trace):
+        return abs(tone.tone(time, trace, ripple_hz, start, stop, others))
+
+    differential = [columns["v(out_ip)"] - columns["v(out_in)"], columns["v(out_qp)"] - columns["v(out_qn)"]]
+    common = [(columns["v(out_ip)"] + columns["v(out_in)"]) / 2, (columns["v(out_qp)"] + columns["v(out_qn)"]) / 2]
+    return {"ripple.output_uv": 1e6 * max(amplitude(trace) for trace in differential),
+            "ripple.common_mode_mv": 1e3 * max(amplitude(trace) for trace in common)}
 
 
 def power(folder, vddd):

@@ -777,3 +777,134 @@ Sequencer flow
 The stock power grid of the flow needs a core at least 54 um wide for its TopMetal straps, so
 at 30% utilisation the grid step stopped with PDN-0185; the sequencer is placed at 25%, which
 gives a 96 um square die with the stock ring margins. The flow runs with two threads.
+
+Reference of the LO supply
+--------------------------
+
+The LO buffers run from vlo, which the LO supply regulates from VDDD, so the switches see less
+gate drive than on VDDD and grow to keep their resistance. Two references were weighed, a
+fraction of VDDD through an RC filter and a bandgap, with the switches and the buffers' last
+stages scaled in copies of the endfire1g run (extracted core, LO buffers on an ideal source,
+1 GHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - vlo
+     - switch
+     - slow_cold gain, S11
+     - typical gain, S11
+     - fast_hot gain, S11
+   * - VDDD (the design before the LO supply)
+     - 48 um
+     - 25.29 dB, -20.67 dB
+     - S11 -16.69 dB (CI run of 6dd0734)
+     - S11 -14.68 dB (CI run of 6dd0734)
+   * - 0.912 VDDD (1.040, 1.094, 1.149 V)
+     - 88 um
+     - 25.60 dB, -23.01 dB
+     - 26.57 dB, -12.78 dB
+     - 26.14 dB, -10.29 dB
+   * - 1.02 V at slow_cold, 1.03 V elsewhere
+     - 96 um
+     - 25.39 dB, -22.64 dB
+     - 26.08 dB, -15.97 dB
+     - 25.55 dB, -13.39 dB
+
+A reference that follows VDDD must size the switch at slow_cold, where VDDD and the gate drive
+are lowest, and then leaves it a third lower in resistance at fast_hot, where the port already
+sits under 50 ohm, so S11 there moves by 4.4 dB. A switch resistance that spreads with the
+corners as it did on VDDD needs a vlo that stays near 1.03 V at every corner: the switch width
+that restores the resistance at a fixed 1.04 V is 85 to 91 um at all three corners (DC runs of
+one switch, source at 0.3 V). So the LO supply takes its reference from a bandgap, and the
+switches grow to 96 um (48 fingers of 2 um), with the last buffer stage twice and the third
+1.67 times its size, once the LO supply feeds the buffers. The runs above changed the extracted
+core's devices in copies of the signoff run folder; the same sizes drawn into the core passed
+DRC, LVS and extraction, and read 25.60 dB and -24.7 dB at slow_cold and 25.52 dB and -13.6 dB
+at fast_hot in the same bench with vlo at 1.03 V.
+
+The RC reference was also built and measured in the LO supply's first cut: precharged at the
+end of the bias window, it starts at the instantaneous value of the rippling supply and drifts
+by 2.4 to 3.2 mV/us through the ripple window, which reads as 20.3 dB of rejection at
+slow_cold where the same run with the drift removed reads 22.8 dB.
+
+The bandgap is an untrimmed Banba reference of 0.800 V with its own start-up. Over 30 fixed
+seeds at typical its output spreads by 1.9% (three sigma), most of it from its amplifier's
+offset, so vlo spreads alike. At the top of that spread the pass device keeps 70 mV at the
+ripple bench's 1.12 V trough at slow_cold, and at the bottom the switch resistance at slow_cold
+is about 15% above its earlier value.
+
+Ripple window of half a period
+------------------------------
+
+A three-parameter sine fit (IEEE Std 1057) over half a period of the 1 MHz ripple would halve
+the ripple bench's LO time. On a synthetic trace of 100 uV at 1 MHz with 5 mV at 1 GHz, sampled
+like a transient, the fit over 0.5 us read 5.2% high where the one-bin DFT over 1 us read within
+0.01%: over half a period the sine, the cosine and the constant are nearly collinear, so the fit
+magnifies what the LO leaves in the window. The ripple window stays one whole period.
+
+LO supply
+---------
+
+The LO supply regulates vlo from VDDD with a PMOS pass device (8000 um by 0.2 um, 4.4 mA at
+80 mV of dropout at slow_cold), an NMOS-input error amplifier with PMOS mirror loads, Miller
+compensation from vlo to the pass gate through a nulling resistor, 147 pF of cap_cmim on vlo
+and a bleed of about 200 uA mirrored from the bias block. The amplifier compares the bandgap's
+0.800 V with a tap of vlo (10 to 35 squares of rppd), which sets vlo at 1.029 V. Power-down
+turns the pass device off and pulls vlo to ground. Its bench (``benches/losupply.sp``) breaks
+the loop at the amplifier's sense input for Tian's method, then starts the supply, runs the
+1 GHz and the 0.4 GHz LO in bursts that stop for 100 ns and restart, and last starts it at the
+end of a 10 us supply ramp.
+
+With the LO buffers and the switches at the sizes planned for vlo (96 um switches), the bench
+read as follows (``signoff sim`` of the losupply bench with the LO supply in the slice, outside
+CI; the ramp case was added after the typical run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - margin
+     - start
+     - droop at 1 GHz start
+     - overshoot ratio
+     - back within 1% after a stop
+     - start after a supply ramp
+     - CPU
+   * - typical
+     - 57.7 deg
+     - 218 ns
+     - 62.2 mV
+     - 0.004
+     - 25 ns
+     - not run
+     - 857 s
+   * - slow_cold
+     - 60.0 deg
+     - 346 ns
+     - 48.7 mV
+     - 0.008
+     - 32 ns
+     - 353 ns
+     - 911 s
+   * - fast_hot
+     - 57.5 deg
+     - 337 ns
+     - 83.5 mV
+     - 0.042
+     - 25 ns
+     - see below
+     - see below
+
+Every start is inside the 600 ns bias window and the loop is well damped, but the rejection of
+VDDD's 1 MHz ripple under the running load is short of the 26 dB that the plan asks: the
+ripple bench's nominal run at typical, with the LO supply in the slice, read 22.4 dB (vlo at
+READY 1.037 V), and the first cut with the RC reference 20.3 dB at slow_cold. The pass device
+sits near triode at this dropout, so the loop gain at 1 MHz, not the reference, sets the
+figure. The same slice took 297 s of CPU in the slice bench at typical against 185 s in the CI
+run of 6dd0734, and 850 s in the ripple bench's nominal run against about 650 s. A slice with
+the bandgap's 128 HBTs collapsed into two instances took 235 s, so the bandgap gives about a
+fifth of the slice run; the rest comes with the LO supply's loop, which was not separated
+further, and the runs shared a loaded machine. With every
+LO-running bench that much slower, CI would take well over 90 minutes, so the LO supply is
+not yet in the slice; its rejection and the simulation cost of its loop are the next steps.

@@ -97,13 +97,29 @@ def test_function_takes_the_lesser(tmp_path, tone_gain, blocker_gain, expected):
     assert result["slice.function_db"] == pytest.approx(expected, abs=0.01)
 
 
-@pytest.mark.parametrize("ripple_i, ripple_q", [(150e-6, 40e-6), (40e-6, 150e-6)])
-def test_ripple_takes_the_larger(tmp_path, ripple_i, ripple_q):
+def ripple_file(path, ripple_i, ripple_q, common_i=0.0, common_q=0.0):
     start, stop = figures.RIPPLE_WINDOW
     time = np.linspace(start - 10e-9, stop, 20001)
-    columns = {"time": time, **outputs(time, ripple_i, ripple_q, 1e6), "v(ready)": np.full_like(time, VDDD)}
-    write(tmp_path / "ripple.txt", columns)
+    phase = 2 * math.pi * 1e6 * time
+    columns = {"time": time, **outputs(time, ripple_i, ripple_q, 1e6)}
+    for name, common in (("v(out_ip)", common_i), ("v(out_in)", common_i), ("v(out_qp)", common_q), ("v(out_qn)", common_q)):
+        columns[name] = columns[name] + common * np.sin(phase)
+    columns["v(ready)"] = np.full_like(time, VDDD)
+    write(path, columns)
+
+
+@pytest.mark.parametrize("ripple_i, ripple_q", [(150e-6, 40e-6), (40e-6, 150e-6)])
+def test_ripple_takes_the_larger(tmp_path, ripple_i, ripple_q):
+    ripple_file(tmp_path / "ripple.txt", ripple_i, ripple_q)
     assert figures.ripple(str(tmp_path), VDDD)["ripple.output_uv"] == pytest.approx(150, abs=0.5)
+
+
+@pytest.mark.parametrize("common_i, common_q", [(3e-3, 1e-3), (1e-3, 3e-3)])
+def test_ripple_common_mode_takes_the_larger(tmp_path, common_i, common_q):
+    ripple_file(tmp_path / "ripple.txt", 100e-6, 100e-6, common_i, common_q)
+    result = figures.ripple(str(tmp_path), VDDD)
+    assert result["ripple.common_mode_mv"] == pytest.approx(3.0, abs=0.01)
+    assert result["ripple.output_uv"] == pytest.approx(100, abs=0.5)
 
 
 def test_power_of_both_supplies(tmp_path):
