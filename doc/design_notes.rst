@@ -893,8 +893,8 @@ CI; the ramp case was added after the typical run):
      - 83.5 mV
      - 0.042
      - 25 ns
-     - see below
-     - see below
+     - 333 ns
+     - 1055 s
 
 Every start is inside the 600 ns bias window and the loop is well damped, but the rejection of
 VDDD's 1 MHz ripple under the running load is short of the 26 dB that the plan asks: the

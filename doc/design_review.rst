@@ -410,3 +410,58 @@ rebuild of the layout and the model, without ngspice runs.
        output only through mismatch; the ground plan is settled when the slice is assembled
        as one macro, with a VSS pin of the buffers' own on the core's top edge.
      - not simulated; the core is extracted with capacitance only
+   * - R31
+     - Supply ripple over mismatch is missed on converged figures: slow_cold sample 1 reads 203.1 uV (I) with ngspice's own tolerances, and 23.5 uV with the LO buffers on a quiet source, so nine tenths of it comes through VDDD on the LO chains.
+     - serious
+     - The LO supply (xschem/lo_supply.sch) with a bandgap reference (xschem/bandgap.sch) is designed to feed the LO buffers from vlo. It is not yet in the slice, because its loop's 1 MHz rejection and its simulation cost are still open (R33, R34).
+     - make lo-supply (sweeps/lo_supply.toml); supply_ripple_mismatch stays pending
+   * - R32
+     - With the full ripple on the LO chains the ripple bench's options read 460.5 uV where converged options read 203.1 uV; the error follows the ripple left on the chains.
+     - serious
+     - tools/ripple_convergence.py compares the bench's options with ngspice's own tolerances on each corner's worst sample, at 0.4, 0.5 and 1 GHz, and fails past 25 uV.
+     - make ripple-convergence: not run yet, since the LO supply does not yet feed the chains; tests/test_ripple_convergence.py passes
+   * - R33
+     - 20 dB of rejection on the LO chains reads 34 uV on the worst sample; the plan asks at least 26 dB at every corner, at the static point and at the trough.
+     - moderate
+     - Not met yet. The first cut reads 22.4 dB under the running 1 GHz load at typical, with the pass device near triode at its dropout.
+     - ripple bench's nominal run at typical with the LO supply in the slice, outside CI (design notes, "LO supply")
+   * - R34
+     - CI took 81 minutes on 8 cores and 504 ngspice CPU minutes before the LO supply.
+     - serious
+     - With the LO supply in the slice the LO-running benches took about 25 to 60% more CPU time (slice 297 against 185 s, ripple 850 against about 650 s at typical), which would take CI past 90 minutes, so the LO supply is held out of the slice until its cost is cut.
+     - design notes, "LO supply"; this tree's clean-clone CI run
+   * - R35
+     - The datasheet's LO-range curve plots the notch depth of a nominal slice, and its curves predate the drawn LO path.
+     - moderate
+     - Not done yet; the curves are remade once the LO supply feeds the buffers.
+     - none yet
+   * - R36
+     - The ripple bench's outputs carry the supply ripple as common mode, which no document states.
+     - moderate
+     - The ripple bench prints the output common-mode ripple (ripple.common_mode_mv), the larger of I and Q at 1 MHz.
+     - ripple bench in CI; tests/test_figures.py, test_ripple_common_mode_takes_the_larger
+   * - R37
+     - Rejection read from ac runs with the LO static sees a pass device carrying microamps and reads far above the running figure.
+     - serious
+     - The rejection is read as vlo's 1 MHz amplitude over VDDD's in the ripple bench's nominal runs, which is how the 22.4 dB of R33 was read.
+     - ripple bench with the LO supply in the slice, outside CI
+   * - R38
+     - On an ideal 1.04 V source the slow_cold end-fire gain falls to 23.4 dB and S11 to -12.2 dB against 25.3 and -20.7 dB on VDDD.
+     - serious
+     - A reference that follows VDDD cannot restore the switch at slow_cold without leaving fast_hot 4.4 dB worse in S11; with vlo fixed near 1.03 V the switches grow to 96 um with the last buffer stage twice its size.
+     - endfire1g copies at 1.02 and 1.03 V: 25.39 dB and -22.64 dB at slow_cold, -13.39 dB at fast_hot (design notes, "Reference of the LO supply"); the drawn 96 um core passed DRC, LVS and extraction outside this tree
+   * - R39
+     - An RC reference precharged at a random phase of the ripple starts up to 1.75% off and drifts through the ripple window.
+     - serious
+     - The reference is a bandgap with its own start-up (the RC reference of the first cut drifted 2.4 to 3.2 mV/us).
+     - losupply bench, start after a 10 us supply ramp: 353 ns at slow_cold
+   * - R40
+     - The pass device cannot sink, so vlo rises when the LO stops and an LO restart starts from an off pass device.
+     - moderate
+     - A bleed of about 200 uA, cut in power-down.
+     - losupply bench: vlo back within 1% 25 to 32 ns after the LO stops, overshoot ratio under 0.05
+   * - R41
+     - The bound on CI's ripple options was measured with ideal sources, not with the regulator as built.
+     - moderate
+     - The comparison is a make target, to be rerun whenever the LO path or its supply changes.
+     - make ripple-convergence: not run yet

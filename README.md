@@ -118,12 +118,20 @@ make setup test     # measurement tests, then signoff run on every configuration
 make crossed        # each block's shortest bench at the crossed corners (outside CI)
 make flow           # the sequencer through the kit's OpenROAD flow into build/flow
 make datasheet-curves   # the datasheet's curves at typical (outside CI)
+make lo-supply      # the LO supply and its bandgap on their own at every corner (outside CI)
+make ripple-convergence # the ripple bench's options against ngspice's own tolerances (outside CI)
 ```
 
 `make flow` runs the stock ORFS flow for ihp-sg13g2 (`$FLOW_HOME`) on the sequencer with the
 settings in `flow/`, slow and fast corners and two threads, and `make -s flow-bench` prints the
 routed block's worst setup and hold slack with a 5% derate and the router's violation count,
 which sign-off judges as the `flow` bench. A clean run takes about a minute.
+
+`make lo-supply` runs the LO supply (`xschem/lo_supply.sch`) and its bandgap reference
+(`xschem/bandgap.sch`) with both LO buffers and the switch gates as their load, at the three
+corners. The LO supply does not yet feed the slice's LO buffers; `signoff/pending` says why.
+`make ripple-convergence` runs the ripple bench at every corner and reruns each corner's worst
+sample with ngspice's own tolerances at 0.4, 0.5 and 1 GHz (`tools/ripple_convergence.py`).
 
 The model (`model/`, with `rtl/sequencer.sv`) runs in Verilator. The model bench
 (`benches/model.py`) builds it with `tb/model_tb.sv` in each corner's run folder and writes the
