@@ -164,7 +164,9 @@ else
 end
 
 * ringing of vlo averaged over one LO period. For each event the first extremum and the
-* overshoot after it are taken against the value the event settles to.
+* overshoot after it are taken against the value the event settles to. linearize makes a new
+* plot, so the settled level crosses over as a control variable.
+set static_level = $&vlo_settled
 linearize v(vlo)
 let step = 50e-12
 let y = v(vlo)
@@ -205,7 +207,7 @@ while event lt 6
   * settled value: static after a stop, otherwise the last 20 ns of the window
   let final = (sum[last]-sum[last-nint(20e-9/step)])/nint(20e-9/step)
   if event_sign[event] lt 0
-    let final = vlo_settled
+    let final = $static_level
   end
   let peak = 0
   let peak_at = first

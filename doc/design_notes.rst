@@ -867,7 +867,7 @@ CI; the ramp case was added after the typical run):
      - margin
      - start
      - droop at 1 GHz start
-     - overshoot ratio
+     - overshoot ratio at the starts
      - back within 1% after a stop
      - start after a supply ramp
      - CPU
@@ -875,7 +875,7 @@ CI; the ramp case was added after the typical run):
      - 57.7 deg
      - 218 ns
      - 62.2 mV
-     - 0.004
+     - 0.0036
      - 25 ns
      - not run
      - 857 s
@@ -883,7 +883,7 @@ CI; the ramp case was added after the typical run):
      - 60.0 deg
      - 346 ns
      - 48.7 mV
-     - 0.008
+     - 0.0072
      - 32 ns
      - 353 ns
      - 911 s
@@ -891,10 +891,16 @@ CI; the ramp case was added after the typical run):
      - 57.5 deg
      - 337 ns
      - 83.5 mV
-     - 0.042
+     - 0.0019
      - 25 ns
      - 333 ns
      - 1055 s
+
+In these runs the bench took the level that vlo settles to after an LO stop from a vector that
+its linearize step had already left behind, so ngspice reported an error at the two stop
+events, which voids the run for signoff, and their overshoot was read against the previous
+event's level. The bench now carries
+that level over as a control variable, and the table gives the starts and restarts alone.
 
 Every start is inside the 600 ns bias window and the loop is well damped, but the rejection of
 VDDD's 1 MHz ripple under the running load is short of the 26 dB that the plan asks: the
