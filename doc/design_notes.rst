@@ -902,15 +902,23 @@ events, which voids the run for signoff, and their overshoot was read against th
 event's level. The bench now carries
 that level over as a control variable, and the table gives the starts and restarts alone.
 
+With the switches and buffers of this tree (48 um) as the load, the corrected bench at typical
+(``signoff sim sweeps/lo_supply.toml losupply --corner typical``) reads 57.7 degrees, a start of
+218 ns, a droop of 38.9 mV at the 1 GHz start, 0.0042 at the starts, vlo back within 1% 21.5 ns
+after a stop (a rise of 38 mV that does not ring) and 219 ns after a supply ramp, in 1097 s of
+CPU on a loaded machine.
+
 Every start is inside the 600 ns bias window and the loop is well damped, but the rejection of
 VDDD's 1 MHz ripple under the running load is short of the 26 dB that the plan asks: the
 ripple bench's nominal run at typical, with the LO supply in the slice, read 22.4 dB (vlo at
-READY 1.037 V), and the first cut with the RC reference 20.3 dB at slow_cold. The pass device
-sits near triode at this dropout, so the loop gain at 1 MHz, not the reference, sets the
-figure. The same slice took 297 s of CPU in the slice bench at typical against 185 s in the CI
-run of 6dd0734, and 850 s in the ripple bench's nominal run against about 650 s. A slice with
-the bandgap's 128 HBTs collapsed into two instances took 235 s, so the bandgap gives about a
-fifth of the slice run; the rest comes with the LO supply's loop, which was not separated
-further, and the runs shared a loaded machine. With every
-LO-running bench that much slower, CI would take well over 90 minutes, so the LO supply is
-not yet in the slice; its rejection and the simulation cost of its loop are the next steps.
+READY 1.037 V), and the first cut with the RC reference 20.3 dB at slow_cold. An ac run of the
+LO supply and its bandgap at typical with a 4.4 mA sink on vlo reads vref 35.0 dB and vlo
+21.3 dB below VDDD at 1 MHz, so the loop's own rejection, not the reference, sets the figure.
+
+The same slice took 297 s of CPU in the slice bench at typical against 185 s in the CI run of
+6dd0734, and 850 s in the ripple bench's nominal run against about 650 s. A slice with the
+bandgap's 128 HBTs collapsed into two instances took 235 s, so the bandgap gives about a fifth
+of the slice run. The rest comes with the LO supply's loop, which was not separated further,
+and the runs shared a loaded machine. With every LO-running bench that much slower, CI would
+take well over 90 minutes, so the LO supply is not yet in the slice. Its rejection and the
+simulation cost of its loop are the next steps.
