@@ -912,8 +912,9 @@ Every start is inside the 600 ns bias window and the loop is well damped, but th
 VDDD's 1 MHz ripple under the running load is short of the 26 dB that the plan asks: the
 ripple bench's nominal run at typical, with the LO supply in the slice, read 22.4 dB (vlo at
 READY 1.037 V), and the first cut with the RC reference 20.3 dB at slow_cold. An ac run of the
-LO supply and its bandgap at typical with a 4.4 mA sink on vlo reads vref 35.0 dB and vlo
-21.3 dB below VDDD at 1 MHz, so the loop's own rejection, not the reference, sets the figure.
+LO supply and its bandgap with a 4.4 mA sink on vlo reads vref 35.0, 35.9 and 36.3 dB and vlo
+21.3, 18.5 and 23.0 dB below VDDD at 1 MHz (typical, slow_cold, fast_hot), so the loop's own
+rejection, not the reference, sets the figure.
 
 The same slice took 297 s of CPU in the slice bench at typical against 185 s in the CI run of
 6dd0734, and 850 s in the ripple bench's nominal run against about 650 s. A slice with the
