@@ -129,6 +129,13 @@ the five slow_cold samples 55.3 to 203.1 uV and the fast_hot samples 50.2 to 95.
 most 200 uV: slow_cold sample 1 misses the row. Those runs cost more CPU time than CI holds.
 The noise figure is a stretch row and is not met.
 
+The supply ripple also reaches the outputs as common mode, because VCM is a quarter of VDDA.
+For 20 mV peak at 1 MHz on both supplies, the output common mode carries 3.81, 3.30 and
+4.19 mV peak at typical, slow_cold and fast_hot (the larger of I and Q, nominal slice, from
+the ripple bench's waveforms in the clean-clone CI run of b410df7, with the bench's CI
+tolerances), which the ADC's common-mode rejection must absorb. Over the typical mismatch
+samples it stays within 0.03 mV of the nominal figure.
+
 Typical curves
 --------------
 
