@@ -916,6 +916,13 @@ LO supply and its bandgap with a 4.4 mA sink on vlo reads vref 35.0, 35.9 and 36
 21.3, 18.5 and 23.0 dB below VDDD at 1 MHz (typical, slow_cold, fast_hot), so the loop's own
 rejection, not the reference, sets the figure.
 
+Power-down is short as well. The pass device, 8000 um wide, leaks with the full VDDD across it:
+an operating point of the LO supply and its bandgap with bias_en low at fast_hot draws 6.3 uA
+from VDDD, with vlo at 2 mV and the pass gate at VDDD. The slice's power-down row reads 2.7 uA
+without them against at most 5 uA, so the pass device's leakage must come down (a cut switch in
+series, or a longer channel) before the LO supply joins the slice. The operating point stands in
+for the transient that the power-down bench uses.
+
 The same slice took 297 s of CPU in the slice bench at typical against 185 s in the CI run of
 6dd0734, and 850 s in the ripple bench's nominal run against about 650 s. A slice with the
 bandgap's 128 HBTs collapsed into two instances took 235 s, so the bandgap gives about a fifth

@@ -423,7 +423,7 @@ rebuild of the layout and the model, without ngspice runs.
    * - R33
      - 20 dB of rejection on the LO chains reads 34 uV on the worst sample; the plan asks at least 26 dB at every corner, at the static point and at the trough.
      - moderate
-     - Not met yet. The first cut reads 22.4 dB under the running 1 GHz load at typical, with the pass device near triode at its dropout.
+     - Not met yet. The first cut reads 22.4 dB under the running 1 GHz load at typical, and 18.5 to 23.0 dB in ac runs with a 4.4 mA load; the reference is 35 dB down, so the loop is short. Its pass device also leaks 6.3 uA in power-down at fast_hot.
      - ripple bench's nominal run at typical with the LO supply in the slice, outside CI (design notes, "LO supply")
    * - R34
      - CI took 81 minutes on 8 cores and 504 ngspice CPU minutes before the LO supply.
