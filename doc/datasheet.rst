@@ -131,7 +131,8 @@ The noise figure is a stretch row and is not met.
 
 The supply ripple also reaches the outputs as common mode, because VCM is a quarter of VDDA.
 For 20 mV peak at 1 MHz on both supplies, the output common mode carries 3.81, 3.30 and
-4.19 mV peak at typical, slow_cold and fast_hot (the larger of I and Q, nominal slice, from
+4.19 mV peak at typical, slow_cold and fast_hot (the larger of I and Q, nominal slice with the
+extracted core, from
 the ripple bench's waveforms in the clean-clone CI run of b410df7, with the bench's CI
 tolerances), which the ADC's common-mode rejection must absorb. Over the row's mismatch samples
 it reads at most 3.83, 3.36 and 4.23 mV.

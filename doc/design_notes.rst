@@ -819,7 +819,8 @@ that restores the resistance at a fixed 1.04 V is 85 to 91 um at all three corne
 one switch, source at 0.3 V). So the LO supply takes its reference from a bandgap, and the
 switches grow to 96 um (48 fingers of 2 um), with the last buffer stage twice and the third
 1.67 times its size, once the LO supply feeds the buffers. The runs above changed the extracted
-core's devices in copies of the signoff run folder; the same sizes drawn into the core passed
+core's devices in copies of the signoff run folder; the same sizes drawn into the core (a
+drawing that is not in this tree) passed
 DRC, LVS and extraction, and read 25.60 dB and -24.7 dB at slow_cold and 25.52 dB and -13.6 dB
 at fast_hot in the same bench with vlo at 1.03 V.
 
@@ -829,7 +830,8 @@ by 2.4 to 3.2 mV/us through the ripple window, which reads as 20.3 dB of rejecti
 slow_cold where the same run with the drift removed reads 22.8 dB.
 
 The bandgap is an untrimmed Banba reference of 0.800 V with its own start-up. Over 30 fixed
-seeds at typical its output spreads by 1.9% (three sigma), most of it from its amplifier's
+seeds at typical (plain ngspice runs of its schematic with the kit's mismatch libraries, made
+while it was designed and not kept in the project) its output spreads by 1.9% (three sigma), most of it from its amplifier's
 offset, so vlo spreads alike. At the top of that spread the pass device keeps 70 mV at the
 ripple bench's 1.12 V trough at slow_cold, and at the bottom the switch resistance at slow_cold
 is about 15% above its earlier value.
@@ -857,8 +859,8 @@ the loop at the amplifier's sense input for Tian's method, then starts the suppl
 end of a 10 us supply ramp.
 
 With the LO buffers and the switches at the sizes planned for vlo (96 um switches), the bench
-read as follows (``signoff sim`` of the losupply bench with the LO supply in the slice, outside
-CI; the ramp case was added after the typical run):
+read as follows (``signoff sim`` of the losupply bench on schematic blocks, in a tree where the
+LO supply fed the slice, which is not this one; the ramp case was added after the typical run):
 
 .. list-table::
    :header-rows: 1
@@ -910,9 +912,10 @@ CPU on a loaded machine.
 
 Every start is inside the 600 ns bias window and the loop is well damped, but the rejection of
 VDDD's 1 MHz ripple under the running load is short of the 26 dB that the plan asks: the
-ripple bench's nominal run at typical, with the LO supply in the slice, read 22.4 dB (vlo at
+ripple bench's nominal run at typical, with the LO supply in the slice (extracted 96 um core,
+schematic LO supply and bandgap, the same tree), read 22.4 dB (vlo at
 READY 1.037 V), and the first cut with the RC reference 20.3 dB at slow_cold. An ac run of the
-LO supply and its bandgap with a 4.4 mA sink on vlo reads vref 35.0, 35.9 and 36.3 dB and vlo
+LO supply and its bandgap (schematic, plain ngspice, this tree) with a 4.4 mA sink on vlo reads vref 35.0, 35.9 and 36.3 dB and vlo
 21.3, 18.5 and 23.0 dB below VDDD at 1 MHz (typical, slow_cold, fast_hot), so the loop's own
 rejection, not the reference, sets the figure.
 

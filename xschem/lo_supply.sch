@@ -172,8 +172,8 @@ C {lab_pin.sym} 920 -330 2 0 {name=l41 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 880 -300 0 0 {name=l42 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 920 -270 2 0 {name=l43 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 920 -300 2 0 {name=l44 sig_type=std_logic lab=vss}
-T {moderate inversion, so the tail sits near 0.5 V
-at slow_cold and the gate can fall to 0.6 V} 960 -310 0 0 0.25 0.25 {}
+T {moderate inversion: with the inputs at 0.8 V the tail
+sits at 0.32 V at slow_cold with a 4.4 mA load} 960 -310 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -130 0 0 {name=Min_sense
 l=0.3u
 w=10u
@@ -265,8 +265,8 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 1500 -160 2 0 {name=l63 sig_type=std_logic lab=vlo}
 C {lab_pin.sym} 1500 -100 2 0 {name=l64 sig_type=std_logic lab=miller}
-T {about 2.4 pF: splits the gate and vlo poles, 51 degrees
-or more at every load; a larger one costs 1 MHz rejection} 1560 -140 0 0 0.25 0.25 {}
+T {about 2.4 pF: splits the gate and vlo poles, 57 to 60
+degrees with the LO static; a larger one costs 1 MHz rejection} 1560 -140 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1500 40 0 0 {name=Rmiller
 w=1u
 l=30u
