@@ -126,12 +126,10 @@ Icarus runs, independently of their design. No ngspice run was part of that revi
      - fix or reason for none
      - covering test or run, and result
    * - C1
-     - A sequencer whose pd is high from time zero with no edge never clears in simulation, and
-       ota_on, hold and ready stay unknown after release.
+     - With pd high from time zero and no edge, every sequencer output stays unknown until release.
      - moderate
-     - The registers also clear on gated edges while bias_en is low.
-     - sequencer bench, second instance with pd high from its declaration; no failures, and the
-       bench reports one failure against the earlier RTL
+     - The flops clear on an always_comb copy of pd, run at time zero.
+     - sequencer bench, pd high from its declaration; no failures
    * - C2
      - A slice with OTA_EN low raises READY while its outputs float, so READY does not mean that
        the output common mode has settled.

@@ -16,6 +16,7 @@ module sequencer #(
   localparam int LAST = BIAS_CYCLES + READY_CYCLES;
   localparam int WIDTH = $clog2(LAST + 1);
 
+  logic             clear;
   logic             clk_gated;
   logic [1:0]       wake_sync;
   logic [1:0]       ota_sync;
@@ -24,6 +25,12 @@ module sequencer #(
   logic             changed;
   logic             cm_en;
   logic [WIDTH-1:0] count;
+
+  // pd's level as the flops' clear
+  // An always_comb procedure runs once at time zero, after every other procedure
+  // has started, so a pd that is high from time zero still gives the flops below
+  // their clearing edge. The kit's flops clear on the level of their reset pin.
+  always_comb clear = pd;
 
   // clock gate at the pin
   assign clk_gated = clk & ~pd;
@@ -34,8 +41,8 @@ module sequencer #(
   always_ff @(posedge clk_gated) ota_sync <= {ota_sync[0], ota_en};
 
   // pd release synchroniser
-  always_ff @(posedge clk_gated or posedge pd)
-    if (pd) wake_sync <= '0;
+  always_ff @(posedge clk_gated or posedge clear)
+    if (clear) wake_sync <= '0;
     else wake_sync <= {wake_sync[0], 1'b1};
 
   assign bias_en = wake_sync[1];
@@ -45,8 +52,8 @@ module sequencer #(
   // would let it pulse when ota_on and cm_en fall on the same edge.
   assign changed = !started || ota_sync[1] != accepted;
 
-  always_ff @(posedge clk_gated or posedge pd)
-    if (pd) {started, accepted, count, cm_en, hold, ready} <= '0;
+  always_ff @(posedge clk_gated or posedge clear)
+    if (clear) {started, accepted, count, cm_en, hold, ready} <= '0;
     else if (bias_en) begin
       if (changed) begin
         started  <= 1'b1;
@@ -64,8 +71,7 @@ module sequencer #(
         if (count == WIDTH'(LAST)) ready <= 1'b1;
       end
     end else begin
-      // a simulator may start pd high with no edge, so the clear is repeated
-      // on the gated edges of the release synchroniser
+      // the registers stay clear until the release reaches bias_en
       {started, accepted, count, cm_en, hold, ready} <= '0;
     end
 

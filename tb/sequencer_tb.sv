@@ -440,8 +440,9 @@ module sequencer_tb;
     report();
   end
 
-  // a second sequencer whose pd is high from time zero with no edge, so only the
-  // gated edges after its release can clear it
+  // a second sequencer whose pd is high from its declaration, with no edge and CLK running;
+  // every output must read 0, none unknown, until its release after the tenth rising edge
+  localparam int QUIET_EDGES = 10;
   logic quiet_pd = 1'b1;
   wire quiet_bias_en, quiet_ota_on, quiet_hold, quiet_ready;
 
@@ -455,12 +456,34 @@ module sequencer_tb;
       .ready  (quiet_ready)
   );
 
+  function automatic void expect_quiet_low(string when);
+    if ({quiet_bias_en, quiet_ota_on, quiet_hold, quiet_ready} !== 4'b0)
+      fail($sformatf("pd high from its declaration: (bias_en ota_on hold ready) %b %b %b %b %s",
+                     quiet_bias_en, quiet_ota_on, quiet_hold, quiet_ready, when));
+  endfunction
+
+  always @(clk or quiet_pd) begin
+    #1ps;
+    if ((^{quiet_bias_en, quiet_ota_on, quiet_hold, quiet_ready}) === 1'bx)
+      fail($sformatf("unknown output, pd high from its declaration: %b %b %b %b",
+                     quiet_bias_en, quiet_ota_on, quiet_hold, quiet_ready));
+  end
+
   initial begin
-    #(PERIOD * 2 + PERIOD / 4) quiet_pd = 1'b0;
+    #1ns expect_quiet_low("at 1 ns");
+    for (int edge_number = 1; edge_number <= QUIET_EDGES; edge_number++) begin
+      @(posedge clk);
+      #1ps expect_quiet_low($sformatf("after rising CLK edge %0d", edge_number));
+      @(negedge clk);
+      #1ps expect_quiet_low($sformatf("after falling CLK edge %0d", edge_number));
+    end
+    // release a quarter period ahead of the next rising edge
+    #(PERIOD / 4) quiet_pd = 1'b0;
     #(PERIOD * 40);
     if ({quiet_bias_en, quiet_ota_on, quiet_hold, quiet_ready} !== 4'b1101)
-      fail($sformatf("pd high from time zero left (bias_en ota_on hold ready) at %b %b %b %b",
-                     quiet_bias_en, quiet_ota_on, quiet_hold, quiet_ready));
+      fail($sformatf("pd high from its declaration: (bias_en ota_on hold ready) %b %b %b %b %s",
+                     quiet_bias_en, quiet_ota_on, quiet_hold, quiet_ready,
+                     "40 clocks after release"));
   end
 
   initial begin
