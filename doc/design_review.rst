@@ -126,10 +126,10 @@ Icarus runs, independently of their design. No ngspice run was part of that revi
      - fix or reason for none
      - covering test or run, and result
    * - C1
-     - With pd high from time zero and no edge, every sequencer output stays unknown until release.
+     - PD high from time zero, no edge, leaves every sequencer output unknown until release.
      - moderate
-     - The flops clear on an always_comb copy of pd, run at time zero.
-     - sequencer bench, pd high from its declaration; no failures
+     - Flops clear on always_comb's copy of pd, run at time zero.
+     - sequencer bench (RTL), pd high from declaration: no failures in CI of 70e8cee
    * - C2
      - A slice with OTA_EN low raises READY while its outputs float, so READY does not mean that
        the output common mode has settled.

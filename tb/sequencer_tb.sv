@@ -64,11 +64,14 @@ module sequencer_tb;
   // unknown outputs
   // Icarus 13 takes $isunknown of a concatenation as true even when every bit is
   // known, so the xor reduction stands in for it.
+  function automatic void expect_known(string which, logic [3:0] outputs);
+    if ((^outputs) === 1'bx)
+      fail($sformatf("unknown output of %s, (bias_en ota_on hold ready) %b", which, outputs));
+  endfunction
+
   always @(clk or pd) begin
     #1ps;
-    if ((^{bias_en, ota_on, hold, ready}) === 1'bx)
-      fail($sformatf("unknown output (bias_en ota_on hold ready) %b %b %b %b", bias_en, ota_on,
-                     hold, ready));
+    expect_known("the first sequencer", {bias_en, ota_on, hold, ready});
   end
 
   // gated clock in power-down
@@ -464,9 +467,8 @@ module sequencer_tb;
 
   always @(clk or quiet_pd) begin
     #1ps;
-    if ((^{quiet_bias_en, quiet_ota_on, quiet_hold, quiet_ready}) === 1'bx)
-      fail($sformatf("unknown output, pd high from its declaration: %b %b %b %b",
-                     quiet_bias_en, quiet_ota_on, quiet_hold, quiet_ready));
+    expect_known("the sequencer with pd high from its declaration",
+                 {quiet_bias_en, quiet_ota_on, quiet_hold, quiet_ready});
   end
 
   initial begin
